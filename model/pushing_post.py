@@ -1,0 +1,26 @@
+"""Supply pushing from the pushing bench's two runs."""
+
+import os
+import sys
+
+from waves import MeasureError, emit, frequency, read_wrdata
+
+STEP = 0.05
+WINDOW = (135e-9, 170e-9)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    found = {}
+    for step in ("-0.05", "0.05"):
+        wave = read_wrdata(os.path.join(folder, f"pushing_{step}.txt"))
+        found[step] = frequency(wave["time"], wave["vgate"], *WINDOW)
+    print(f"low supply {found['-0.05'] / 1e9:.5f} GHz, high supply {found['0.05'] / 1e9:.5f} GHz")
+    emit("mhz_per_v", abs(found["0.05"] - found["-0.05"]) / (2 * STEP) / 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"pushing: {error}")

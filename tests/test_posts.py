@@ -1,0 +1,113 @@
+import math
+
+import numpy as np
+import pytest
+
+import rneg_post
+import tune_post
+import waves
+
+
+def write_wave(path, names, columns):
+    rows = np.column_stack(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def write_tune(folder, bands, swings=None):
+    time = np.arange(95e-9, 130e-9, 4e-12)
+    for code, (low, high) in bands.items():
+        for level, freq in (("0.2", high), ("1.6", low)):
+            swing = (swings or {}).get((code, level), 1.0)
+            signal = swing / 2 * np.sin(2 * math.pi * freq * time + 0.1)
+            write_wave(folder / f"tune_{code}_{level}.txt", ["time", "vdiff"], [time, signal])
+
+
+def even_bands(top=2.66e9, step=0.02, width=0.028):
+    return {code: (top * (1 - step) ** code * (1 - width), top * (1 - step) ** code) for code in range(8)}
+
+
+def test_tune_range_and_overlap(tmp_path):
+    bands = even_bands()
+    write_tune(tmp_path, bands)
+    found, swing = tune_post.measure(tmp_path)
+    assert found[0][1] == pytest.approx(2.66e9, rel=1e-4)
+    assert found[7][0] == pytest.approx(bands[7][0], rel=1e-4)
+    overlap = min(tune_post.overlaps(found))
+    expected = min(bands[code + 1][1] - bands[code][0] for code in range(7))
+    assert overlap == pytest.approx(expected, rel=1e-3)
+    assert overlap > 0
+    assert swing == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("gap_at", [1, 5])
+def test_tune_finds_a_gap_wherever_it_is(tmp_path, gap_at):
+    bands = even_bands()
+    low, high = bands[gap_at]
+    bands[gap_at] = (low * 1.03, high * 1.03)
+    write_tune(tmp_path, bands)
+    found, _ = tune_post.measure(tmp_path)
+    assert min(tune_post.overlaps(found)) < 0
+
+
+@pytest.mark.parametrize("where", [(0, "0.2"), (7, "1.6")])
+def test_tune_swing_is_the_least(tmp_path, where):
+    write_tune(tmp_path, even_bands(), swings={where: 0.45})
+    _, swing = tune_post.measure(tmp_path)
+    assert swing == pytest.approx(0.45, rel=1e-3)
+
+
+def test_tune_fails_on_a_missing_run(tmp_path):
+    write_tune(tmp_path, even_bands())
+    (tmp_path / "tune_3_1.6.txt").unlink()
+    with pytest.raises(waves.MeasureError):
+        tune_post.measure(tmp_path)
+
+
+def impedances(freq, r_neg, c_core, r_coil, l_coil):
+    omega = 2 * math.pi * freq
+    return -r_neg + 0 * freq, -1 / (omega * c_core), r_coil + 0 * freq, omega * l_coil
+
+
+def test_rneg_ratio_and_resonance():
+    freq = np.logspace(np.log10(0.3e9), np.log10(10e9), 1400)
+    core_re, core_im, coil_re, coil_im = impedances(freq, 120.0, 0.2e-12, 30.0, 20e-9)
+    f0, ratio = rneg_post.worst_mode(freq, core_re, core_im, coil_re, coil_im)
+    assert f0 == pytest.approx(1 / (2 * math.pi * math.sqrt(20e-9 * 0.2e-12)), rel=1e-3)
+    assert ratio == pytest.approx(4.0, rel=1e-3)
+
+
+def test_rneg_positive_resistance_gives_a_negative_ratio():
+    freq = np.logspace(np.log10(0.3e9), np.log10(10e9), 1400)
+    core_re, core_im, coil_re, coil_im = impedances(freq, -60.0, 0.2e-12, 30.0, 20e-9)
+    assert rneg_post.worst_mode(freq, core_re, core_im, coil_re, coil_im)[1] == pytest.approx(-2.0, rel=1e-3)
+
+
+def write_rneg(folder, dm_ratio, cm_ratio):
+    freq = np.logspace(np.log10(0.3e9), np.log10(10e9), 1400)
+    names = ["frequency", "za_re", "za_im", "zc_re", "zc_im", "zb_re", "zb_im"]
+    for code in range(8):
+        for level in ("0.2", "1.6"):
+            for mode, ratios in (("dm", dm_ratio), ("cm", cm_ratio)):
+                ratio = ratios.get((code, level), ratios["else"])
+                core_re, core_im, coil_re, coil_im = impedances(freq, 30.0 * ratio, 0.2e-12, 30.0, 20e-9)
+                write_wave(folder / f"rneg_{mode}_{code}_{level}.txt", names,
+                           [freq, core_re, core_im, core_re * 0.9, core_im, coil_re, coil_im])
+
+
+@pytest.mark.parametrize("where", [(0, "0.2"), (7, "1.6")])
+def test_rneg_picks_the_worst_of_each_mode(tmp_path, where):
+    write_rneg(tmp_path, {where: 3.1, "else": 4.5}, {where: 0.4, "else": -1.0})
+    figures = rneg_post.measure(tmp_path)
+    assert min(row[3] for row in figures["dm"]) == pytest.approx(3.1, rel=1e-3)
+    assert min(row[3] for row in figures["nole"]) == pytest.approx(3.1 * 0.9, rel=1e-3)
+    assert max(row[3] for row in figures["cm"]) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_rneg_without_a_resonance_fails():
+    freq = np.logspace(np.log10(0.3e9), np.log10(1e9), 100)
+    core_re, core_im, coil_re, coil_im = impedances(freq, 120.0, 0.2e-12, 30.0, 20e-9)
+    with pytest.raises(waves.MeasureError):
+        rneg_post.worst_mode(freq, core_re, core_im, coil_re, coil_im)
