@@ -79,7 +79,7 @@ let t1 = 0.1n + last*period + 8n
 let t0 = t1 - period
 meas tran cmp0 find v(cmp) at=$&t0
 meas tran cmp1 find v(cmp) at=$&t1
-let hold_ok = (cmp0 < 0.3)*(cmp1 < 0.3)
+let hold_ok = (cmp0 lt 0.3)*(cmp1 lt 0.3)
 
 * SWING AT THE TRIP
 meas tran tdec when v(cmp)=0.9 rise=1 td=$&thold
@@ -87,7 +87,9 @@ let w0 = tdec - 2n
 meas tran smax max vd from=$&w0 to=$&tdec
 meas tran smin min vd from=$&w0 to=$&tdec
 let swing_mvpp = (smax - smin)*1000*hold_ok
-echo "decision at $&tdec s, hold check $&hold_ok"
+let edge = 0.2n + floor((tdec - 0.2n)/period)*period
+let delay_ns = (tdec - edge)*1e9
+echo "decision at $&tdec s, $&delay_ns ns after the clock edge, hold check $&hold_ok"
 echo "swing_mvpp = $&swing_mvpp"
 .endc
 

@@ -7,11 +7,9 @@ Sinvio whole circuit from EN at mid-band
 * EN crosses half supply just before a rising CLK edge (0), just after one (1) or just before a falling one (2)
 .param en_offset={en_phase == 0 ? -0.5n : (en_phase == 1 ? 0.5n : clk_period/2-0.5n)}
 .param en_time={(floor(40n/clk_period)+1)*clk_period+en_offset}
-.param stop_time={en_time+0.6u}
-.param ready_level={vdd/2}
+* a run made only for READY's timing stops 0.3 us after EN, one that measures the final amplitude runs on
+.param stop_time={en_time+(settle > 0 ? 0.6u : 0.3u)}
 .csparam stop_time={stop_time}
-.csparam settle={settle}
-.csparam ready_level={ready_level}
 
 * SUPPLY AND PINS
 VDD vdd 0 {vdd}
@@ -43,10 +41,6 @@ INOISEN 0 xdut.gn TRRANDOM(2 50p 0 0.69u 0)
 set wr_singlescale
 set wr_vecnames
 save v(en) v(ready) v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(ip) v(in) v(qp) v(qn) i(vdd)
-* a run made only for READY's timing ends when READY rises
-if settle = 0
-  stop when v(ready) > $&ready_level
-end
 tran 10p $&stop_time
 linearize
 let vgate = v(xdut.gp) - v(xdut.gn)

@@ -28,7 +28,7 @@ that covers it. No limit of the specification was eased.
      - The core's common mode was undamped. Its ratio was 0.9 to 1.3 times the differential one, so
        EN rising could start a common-mode oscillation with DP - DN near zero.
      - serious
-     - A kit poly resistor (150 Ohm) joins the Lb common node to VBG's 1 pF decoupling. It carries
+     - A kit poly resistor (200 Ohm) joins the Lb common node to VBG's 1 pF decoupling. It carries
        neither DC nor differential current.
      - cm_stability (rneg bench in common mode, every code, both VTUNE ends), cm_fraction (top bench,
        independent noise on each side)

@@ -57,7 +57,7 @@ def main():
         raise MeasureError("SIGNOFF_VDD is not set to a number") from error
     wave = read_wrdata(os.path.join(folder, "top.txt"))
     # runs made only for READY's timing stop before the final amplitude
-    if os.environ.get("SIGNOFF_SETTLE", "1") == "0":
+    if float(os.environ.get("SIGNOFF_SETTLE", "1")) == 0:
         swing, en_rise, ready_rise = ready_swing(wave, vdd)
         emit("ready_after_en_us", (ready_rise - en_rise) * 1e6)
         emit("swing_at_ready_mvpp", swing * 1e3)

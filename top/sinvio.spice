@@ -10,7 +10,7 @@ RBP LBP_R CM {6.283185307*coil_fq*lb_henry/coil_q}
 LBN GN LBN_R {lb_henry}
 RBN LBN_R CM {6.283185307*coil_fq*lb_henry/coil_q}
 * common-mode damping, carries neither DC nor differential current
-XRCM CM VBG sky130_fd_pr__res_generic_po W=1 L=3.1 mult=1
+XRCM CM VBG sky130_fd_pr__res_generic_po W=1 L=4.15 mult=1
 .ends sinvio_gate_coils
 
 .subckt sinvio_source_coils SP SN TAIL
