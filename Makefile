@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard blocks/*.sch)))
 NETLISTS := $(LEAVES:%=build/blocks/%.spice)
 CTRL := build/rtl/sinvio_ctrl.spice
 
-.PHONY: all build netlists rtl top test pytest signoff sim clean
+.PHONY: all build netlists rtl top test pytest signoff sim crossings clean
 
 all: top
 
@@ -53,3 +53,12 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# run once outside CI, figures recorded in doc/crossings.md
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
+crossings: build
+	status=0; for bench in rneg tune pdown; do \
+	  signoff sim -j 4 flow/crossings.toml $$bench --corner $(CROSSINGS) \
+	    --out build/signoff/crossings_$$bench || status=1; \
+	done; exit $$status

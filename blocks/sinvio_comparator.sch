@@ -10,7 +10,6 @@ C {ipin.sym} -400 -520 0 0 {name=p3 lab=CLKG}
 C {opin.sym} -400 -480 0 0 {name=p4 lab=CMP}
 C {iopin.sym} -400 -440 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=VSS}
-T {INPUT FILTER} -60 -620 0 0 0.5 0.5 {}
 T {STRONGARM} -60 -120 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 W=16 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -20,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=T}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CLKG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {tail} 40 40 0 0 0.2 0.2 {}
+T {tail, off while CLKG is low} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M1 W=96 L=0.5 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,7 +28,7 @@ C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=VPK}
 C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=T}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair, area for offset} 360 40 0 0 0.2 0.2 {}
+T {area for 1 mV offset sigma, width for a 2 ns decision at 0.7 V} 360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M2 W=96 L=0.5 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -103,31 +102,39 @@ C {lab_pin.sym} 660 470 0 1 {name=l41 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 620 440 0 0 {name=l42 sig_type=std_logic lab=CLKG}
 C {lab_pin.sym} 660 410 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 440 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {capa.sym} 960 440 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 960 440 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 960 410 0 0 {name=l45 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 960 470 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1000 480 0 0 0.2 0.2 {}
-C {capa.sym} 0 660 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 0 660 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 630 0 0 {name=l47 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 0 690 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {estimated wire load} 40 700 0 0 0.2 0.2 {}
+C {capa.sym} 320 660 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 630 0 0 {name=l49 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 320 690 0 0 {name=l50 sig_type=std_logic lab=VSS}
+T {estimated wire load} 360 700 0 0 0.2 0.2 {}
+C {capa.sym} 640 660 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 630 0 0 {name=l51 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 640 690 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {estimated wire load} 680 700 0 0 0.2 0.2 {}
 T {SR LATCH} -60 780 0 0 0.5 0.5 {}
 C {sky130_stdcells/inv_1.sym} 0 900 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 900 0 0 {name=l49 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 40 900 0 1 {name=l50 sig_type=std_logic lab=S}
-T {buffers keep the latch state off ON, OP} 40 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} -40 900 0 0 {name=l53 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 40 900 0 1 {name=l54 sig_type=std_logic lab=S}
+T {equal loads on ON, OP whatever the latch holds} 40 940 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 320 900 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 280 900 0 0 {name=l51 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 360 900 0 1 {name=l52 sig_type=std_logic lab=R}
+C {lab_pin.sym} 280 900 0 0 {name=l55 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 360 900 0 1 {name=l56 sig_type=std_logic lab=R}
 C {sky130_stdcells/nor2_1.sym} 640 900 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 580 880 0 0 {name=l53 sig_type=std_logic lab=R}
-C {lab_pin.sym} 580 920 0 0 {name=l54 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 700 900 0 1 {name=l55 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 580 880 0 0 {name=l57 sig_type=std_logic lab=R}
+C {lab_pin.sym} 580 920 0 0 {name=l58 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 700 900 0 1 {name=l59 sig_type=std_logic lab=CMP}
 C {sky130_stdcells/nor2_1.sym} 960 900 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 900 880 0 0 {name=l56 sig_type=std_logic lab=S}
-C {lab_pin.sym} 900 920 0 0 {name=l57 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1020 900 0 1 {name=l58 sig_type=std_logic lab=QB}
-C {capa.sym} 0 1120 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1090 0 0 {name=l59 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 0 1150 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 880 0 0 {name=l60 sig_type=std_logic lab=S}
+C {lab_pin.sym} 900 920 0 0 {name=l61 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 1020 900 0 1 {name=l62 sig_type=std_logic lab=QB}
+C {capa.sym} 0 1120 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1090 0 0 {name=l63 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 0 1150 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {estimated wire load} 40 1160 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=SP}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=SN}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=VTUNE}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MVP W=44 L=0.5 nf=22 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MVP W=52 L=0.5 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=SP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VTUNE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=SP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MVN W=44 L=0.5 nf=22 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MVN W=52 L=0.5 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
