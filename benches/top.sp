@@ -31,8 +31,10 @@ XLOAD ip in qp qn 0 bench_cml_load
 * ngspice devices are silent in transient. Each gate gets its own seeded Gaussian current in place of
 * device noise: 7 pA/rtHz white over 10 GHz (sigma 0.69 uA at 50 ps), the input-referred noise current
 * at one gate that the rneg bench's .noise gives at tt, mid-band. A 10 ps step tripled the run time.
-INOISEP 0 xdut.gp TRRANDOM(2 50p 0 0.69u 0)
-INOISEN 0 xdut.gn TRRANDOM(2 50p 0 0.69u 0)
+* The 7.3 ps delay keeps the noise steps off the round times of the clock and EN edges, where two
+* breakpoints a rounding error apart stopped the run with a timestep too small.
+INOISEP 0 xdut.gp TRRANDOM(2 50p 7.3p 0.69u 0)
+INOISEN 0 xdut.gn TRRANDOM(2 50p 7.3p 0.69u 0)
 
 * 1 mV differential start, taken while everything is off
 .ic v(xdut.gp)=0.5m v(xdut.gn)=-0.5m
