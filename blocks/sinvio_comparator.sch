@@ -118,23 +118,23 @@ C {capa.sym} 640 660 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic c
 C {lab_pin.sym} 640 630 0 0 {name=l51 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 640 690 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {estimated wire load} 680 700 0 0 0.2 0.2 {}
-T {SR LATCH} -60 780 0 0 0.5 0.5 {}
-C {sky130_stdcells/inv_1.sym} 0 900 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 900 0 0 {name=l53 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 40 900 0 1 {name=l54 sig_type=std_logic lab=S}
-T {equal loads on ON, OP whatever the latch holds} 40 940 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 320 900 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 280 900 0 0 {name=l55 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 360 900 0 1 {name=l56 sig_type=std_logic lab=R}
-C {sky130_stdcells/nor2_1.sym} 640 900 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 580 880 0 0 {name=l57 sig_type=std_logic lab=R}
-C {lab_pin.sym} 580 920 0 0 {name=l58 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 700 900 0 1 {name=l59 sig_type=std_logic lab=CMP}
-C {sky130_stdcells/nor2_1.sym} 960 900 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 900 880 0 0 {name=l60 sig_type=std_logic lab=S}
-C {lab_pin.sym} 900 920 0 0 {name=l61 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1020 900 0 1 {name=l62 sig_type=std_logic lab=QB}
-C {capa.sym} 0 1120 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1090 0 0 {name=l63 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 0 1150 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {estimated wire load} 40 1160 0 0 0.2 0.2 {}
+T {SR LATCH} -60 1060 0 0 0.5 0.5 {}
+C {sky130_stdcells/inv_1.sym} 0 1180 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 1180 0 0 {name=l53 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 40 1180 0 1 {name=l54 sig_type=std_logic lab=S}
+T {equal loads on ON, OP whatever the latch holds} 40 1220 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 320 1180 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 280 1180 0 0 {name=l55 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 360 1180 0 1 {name=l56 sig_type=std_logic lab=R}
+C {sky130_stdcells/nor2_1.sym} 640 1180 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 580 1160 0 0 {name=l57 sig_type=std_logic lab=R}
+C {lab_pin.sym} 580 1200 0 0 {name=l58 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 700 1180 0 1 {name=l59 sig_type=std_logic lab=CMP}
+C {sky130_stdcells/nor2_1.sym} 960 1180 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 900 1160 0 0 {name=l60 sig_type=std_logic lab=S}
+C {lab_pin.sym} 900 1200 0 0 {name=l61 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 1020 1180 0 1 {name=l62 sig_type=std_logic lab=QB}
+C {capa.sym} 0 1400 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1370 0 0 {name=l63 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 0 1430 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {estimated wire load} 40 1440 0 0 0.2 0.2 {}
