@@ -6,6 +6,6 @@ pair of the StrongARM was barely on. The decision at the trip took 7.5 ns, again
 with a low common mode could have run past the 10 ns clock phase.
 
 We now couple the carrier onto the follower gates through 0.29 pF MIM capacitors and bias the gates
-from a small diode chain inside the detector. The chain is CTAT, so VPK and VTH sit near 0.75 to 0.8 V
-at every corner, and the decision at the trip takes 0.8 to 1.5 ns. The coupling passes 95% of the
+from a small diode chain inside the detector. The gate bias sits near 1.4 V, so VPK and VTH sit between 0.75 and 0.9 V
+at every corner, and the decision at the trip takes 0.9 to 1.4 ns. The coupling passes 95% of the
 carrier and keeps the load on DP and DN near 12 fF.
