@@ -22,7 +22,9 @@ that covers it. No limit of the specification was eased.
      - serious
      - The window is budgeted in mVppd at the divider input: detector gain 0.2 or more, comparator
        sigma 1.5 mV or less, detector mismatch sigma 8 mVppd or less, threshold 450 mVppd with 40 over
-       PVT, least final swing 650 mVppd.
+       PVT, least final swing 650 mVppd. The first cut misses two of these budgets (gain 0.145 to 0.185,
+       detector sigma 11.9 mVppd at tt), but the trip spans 382 to 518 mVppd at mean and 3 sigma over
+       the corners, inside 320 and 650.
      - ready_threshold (ready bench, 30 samples a corner), swing_at_ready (top bench)
    * - R2
      - The core's common mode was undamped. Its ratio was 0.9 to 1.3 times the differential one, so
@@ -48,7 +50,7 @@ that covers it. No limit of the specification was eased.
      - The ready bench alone could take 37 to 108 minutes of CI.
      - serious
      - The ready bench stops at the comparator's first decision above threshold, runs CLK at 48 MHz and
-       ramps at 0.2 mVppd/ns from below the trip.
+       ramps at 0.2 mVppd/ns from below the trip. One sample takes 38 to 49 s of CPU.
      - the ready bench's run time and the CI run time that `.ci/run` prints
    * - R6
      - IREF had no safe state with EN low. Pulling it low sinks 10 uA through sleep, and leaving it open
@@ -65,7 +67,9 @@ that covers it. No limit of the specification was eased.
    * - R8
      - The band plan did not add up (eight 2.5% steps with 30% overlap span 21%, not 16.5%).
      - moderate
-     - The bank and varactor are sized from the tune bench, which prints every band.
+     - The bank and varactor are sized from the tune bench, which prints every band. The bank unit is
+       a 5 um x 5 um MIM pair a bit and the varactor is 52 um wide, so the bands overlap at every corner
+       and at the crossings (see the Crossings note).
      - freq_overlap, freq_low and freq_high (tune bench, every corner)
    * - S1
      - The ready bench started its ramp at 370 mVppd, so a threshold 40 mV low, or CMP stuck high,

@@ -23,12 +23,12 @@ CORNERS = ("ss_cold", "tt", "ff_hot")
 
 def tuning(spec, out):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for offset, corner in zip((-0.2, 0.0, 0.2), CORNERS):
+    for offset, corner, color in zip((-0.2, 0.0, 0.2), CORNERS, ("tab:blue", "tab:green", "tab:red")):
         bands, _ = tune_post.measure(os.path.join(spec, "tune", corner))
         codes = np.array(list(bands)) + offset
         low = np.array([band[0] for band in bands.values()]) / 1e9
         high = np.array([band[1] for band in bands.values()]) / 1e9
-        axes.vlines(codes, low, high, linewidth=5, label=corner)
+        axes.vlines(codes, low, high, linewidth=5, color=color, label=corner)
     axes.axhspan(2.36, 2.50, color="0.85", zorder=0, label="2.36 to 2.50 GHz")
     axes.set_xlabel("coarse code (B2 B1 B0)")
     axes.set_ylabel("frequency, VTUNE 0.2 to 1.6 V (GHz)")

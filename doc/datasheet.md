@@ -41,7 +41,42 @@ CLK is stopped in one kit AND cell ahead of every flop.
 
 ## Results
 
-RESULTS
+The figures below come from `signoff run signoff/sinvio.toml` at commit 5eb1e49 (schematic netlists,
+corners tt, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 85 C), and the frequency plan also from
+the tune bench of the same run. The plots were drawn from that run's waveforms by `doc/plots.py`.
+
+| Figure | ss_cold | tt | ff_hot | Limit |
+|---|---|---|---|---|
+| Lowest frequency over codes and VTUNE (GHz) | 2.158 | 2.252 | 2.348 | 2.36 or less |
+| Highest frequency over codes and VTUNE (GHz) | 2.552 | 2.644 | 2.767 | 2.50 or more |
+| Smallest band overlap (MHz) | 19.3 | 25.0 | 34.9 | 0 or more |
+| Least swing at the divider input (mVppd) | 1947 | 1940 | 1866 | 400 or more |
+| EN to amplitude within 10% of final (us) | 0.037 | 0.038 | 0.041 | 0.5 or less |
+| READY after the amplitude (us) | 0.079 | 0.078 | 0.075 | 0.2 or less |
+| Negative resistance over tank loss | 5.46 | 5.47 | 5.05 | 3 or more |
+| Common-mode ratio | 0.31 | 0.34 | 0.36 | 0.5 or less |
+| Model frequency error (%) | 0.17 | 0.15 | 0.08 | 2 or less |
+| Supply power at mid-band (mW) | | 8.55 | | 12 or less |
+| Power-down current (uA) | | | 0.0001 | 5 or less |
+
+READY's trip at the divider input, over 30 mismatch samples a corner, has a mean - 3 sigma of 381.7
+mVppd at ss_cold and a mean + 3 sigma of 518.2 mVppd at ff_hot. Every swing_at_ready case (CLK at 32.001
+and 48 MHz, three EN phases) gave 1911 mVppd or more when READY rose.
+
+![Bands at the three corners](tuning.png)
+
+The bands over the coarse code, each bar spanning VTUNE 0.2 to 1.6 V. The grey strip is the band the
+radio uses.
+
+![Start-up at tt](startup.png)
+
+The differential swing at the divider input after EN at tt, mid-band, with READY. The swing overshoots
+while the source nodes settle and is within 10% of final about 40 ns after EN.
+
+The phase noise at 1 MHz is an estimate by the model (Leeson, from .noise at rest): -118.5 to -118.9
+dBc/Hz over the corners. The model's frequency agrees with the transistors within 0.2% at each corner.
+Supply pushing is 57 to 60 MHz/V, above the stretch goal of 20.
+
 
 ## Against the InP DHBT Colpitts
 
