@@ -9,11 +9,20 @@ SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 def read_subckt_pins(path):
     pins = {}
+    current = None
     with open(path) as kit:
         for line in kit:
             fields = line.split()
+
+            # a few kit cells carry on their pin list on '+' lines
+            if current and fields and fields[0] == "+":
+                pins[current].extend(field for field in fields[1:] if "=" not in field)
+                continue
+
+            current = None
             if len(fields) > 1 and fields[0].lower() == ".subckt":
-                pins[fields[1]] = fields[2:]
+                current = fields[1]
+                pins[current] = [field for field in fields[2:] if "=" not in field]
     return pins
 
 

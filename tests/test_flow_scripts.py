@@ -128,8 +128,6 @@ def test_bad_netlist_stops(kit, change):
 
 
 # Four kit cells continue their .subckt line on a '+' line, three of them scan flops with set and reset
-@pytest.mark.xfail(strict=True, reason="read_subckt_pins ignores '+' continuation lines, "
-                   "so sdfbbp_1 loses Q_N and sdfbbn_1 loses Q and Q_N")
 def test_continued_subckt_line(kit):
     assert kit[1]["sky130_fd_sc_hd__sdfbbp_1"][-2:] == ["Q", "Q_N"]
     assert kit[1]["sky130_fd_sc_hd__sdfbbn_1"][-2:] == ["Q", "Q_N"]
