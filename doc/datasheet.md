@@ -42,8 +42,8 @@ CLK is stopped in one kit AND cell ahead of every flop.
 ## Results
 
 The figures below come from `signoff run signoff/sinvio.toml` at commit 5eb1e49 (schematic netlists,
-corners tt, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 85 C), and the frequency plan also from
-the tune bench of the same run. The plots were drawn from that run's waveforms by `doc/plots.py`.
+corners tt, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 85 C). The CI run at commit 5b0ea3d gave
+the same figures. The plots were drawn from the 5eb1e49 run's waveforms by `doc/plots.py`.
 
 | Figure | ss_cold | tt | ff_hot | Limit |
 |---|---|---|---|---|
