@@ -22,7 +22,7 @@ Sinvio READY threshold: swing at DP, DN at the first comparator decision above t
 Vdd vdd 0 {vdd}
 
 * BIAS AND ENABLE
-* FC falls at the second CLK rise after ENA, as the control logic would drive it.
+* FC stays high for 37 ns after ENA, inside the 31 to 42 ns that the control logic gives at 48 MHz.
 XIREF iref 0 bench_iref
 XENA ena 0 bench_static level={vdd} delay={ten}
 Vfc fcset 0 PWL(0 0 {ten} 0 {ten+1n} {vdd} 42n {vdd} 43n 0)
