@@ -2,7 +2,7 @@
 
 The specification's ranges allow corners beyond the three that CI signs off. We ran the shortest
 benches of the oscillator (rneg, tune) and the power-down bench once at four of them with
-`make crossings` (configuration `flow/crossings.toml`), on the schematic netlists of commit aa3fabc. The
+`make crossings` (configuration `flow/crossings.toml`), with the oscillator as in commit aa3fabc. The
 peak detector, which loads DP and DN in the tune bench, was revised after that run, and the tune and
 pdown crossings were not run again. The rneg figure at ss_cold_high was run again on the final netlists
 and gave the same ratio to within 0.01.
