@@ -17,7 +17,7 @@ carrier at the divider input is large enough.
 
 ## Results
 
-The table is `spec/table.md` from `.ci/run` on a clean clone of commit 5b0ea3d (36 minutes on 8
+The table is `spec/table.md` from `.ci/run` on a clean clone of commit 303ed25 (34 minutes on 8
 cores), with every figure from the schematic netlists: no block is drawn yet, so the rows that name the
 extracted core are met on the schematic only. Stretch rows gate nothing. That run ended in
 `SIGNOFF PASS` with the three planted faults caught, while `signoff/pending` still lists the layouts,
