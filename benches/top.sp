@@ -35,16 +35,22 @@ CREADY ready 0 10f
 XLOAD ip in qp qn 0 bench_cml_load
 
 * START
-* The tank starts from this 1 mV differential condition alone, with no noise, because ngspice devices
-* are silent in transient. It rings down within a few ns, before the tail is on, so the tank grows
-* from what is left then. GN stays at ground, since at ff_hot VDD is already the devices' rating.
-.ic v(xdut.gp)=1m v(xdut.gn)=0
+* The macro starts powered down, with no initial condition. Once the core turns on, taken as its
+* gates standing 0.3 V above its sources, a 1 mV differential step at the gates starts the tank.
+* The latch node only charges, in about 50 ps, so the step is given once.
+.param kick_cap=0.27f
+Blatch latch 0 I='-20m*(1-v(latch))*(1+tanh((v(xdut.gp)+v(xdut.gn)-v(xdut.sp)-v(xdut.sn)-0.6)/0.02))/2'
+Clatch latch 0 1p
+Bkickp kickp 0 V='v(latch)'
+Bkickn kickn 0 V='-v(latch)'
+Ckickp kickp xdut.gp {kick_cap}
+Ckickn kickn xdut.gn {kick_cap}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(en) v(ready) v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(ip) v(in) v(qp) v(qn) i(vdd)
-save v(vdd) v(xdut.sp) v(xdut.sn) v(vtune) v(b0) v(b1) v(b2) v(xdut.xbuf.tail)
+save v(latch) v(vdd) v(xdut.sp) v(xdut.sn) v(vtune) v(b0) v(b1) v(b2) v(xdut.xbuf.tail)
 save v(xdut.xbank.ap0) v(xdut.xbank.an0) v(xdut.xbank.ap1) v(xdut.xbank.an1)
 save v(xdut.xbank.ap2) v(xdut.xbank.an2)
 

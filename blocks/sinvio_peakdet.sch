@@ -29,7 +29,7 @@ C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=ENA}
 C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPSW W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPSW W=2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 660 30 0 1 {name=l9 sig_type=std_logic lab=VDF}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 660 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {follower supply} 680 40 0 0 0.2 0.2 {}
+T {follower supply, 1 um long to slow the rise of VDF at enable to 0.4 ns, since MD1 and MD2 couple that step onto DP and DN} 680 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MNPK W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
