@@ -317,7 +317,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=lMDVBGd lab=VBG}
 C {lab_pin.sym} 580 1000 0 0 {name=lMDVBGg lab=ENAB}
-C {lab_pin.sym} 620 1030 0 0 {name=lMDVBGs lab=VSS}
+C {lab_pin.sym} 620 1030 0 0 {name=lMDVBGs lab=VOFF}
 C {lab_pin.sym} 620 1000 0 0 {name=lMDVBGb lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MDVCMD W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -333,9 +333,46 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=lMDTAILd lab=TAIL}
 C {lab_pin.sym} 1180 1000 0 0 {name=lMDTAILg lab=ENAB}
-C {lab_pin.sym} 1220 1030 0 0 {name=lMDTAILs lab=VSS}
+C {lab_pin.sym} 1220 1030 0 0 {name=lMDTAILs lab=VOFF}
 C {lab_pin.sym} 1220 1000 0 0 {name=lMDTAILb lab=VSS}
 T {TAIL, and through Le the core sources} 1240 940 0 0 0.2 0.2 {}
+T {OFF LEVEL} -200 1150 0 0 0.3 0.3 {}
+T {While ENA is low a weak pull-up into VBG and a long pull-down hold VBG and TAIL, and through Lb and Le the core and buffer terminals, 20 to 60 mV above ground. The drains sit at VDD, which at ff_hot is the rating itself, so this is all the room those pairs have in power-down.} -200 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPVBG1 W=0.5 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 0 {name=lMPVBG1d lab=VBGU1}
+C {lab_pin.sym} -20 1400 0 0 {name=lMPVBG1g lab=VSS}
+C {lab_pin.sym} 20 1370 0 0 {name=lMPVBG1s lab=VDD}
+C {lab_pin.sym} 20 1400 0 0 {name=lMPVBG1b lab=VDD}
+T {with MPVBG2, limits the pull-up to 0.17 uA at ss_cold and 0.48 uA at ff_hot. W=0.42 at this length fails the model check at ss.} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=MPVBG2 W=0.5 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1430 0 0 {name=lMPVBG2d lab=VBGU2}
+C {lab_pin.sym} 280 1400 0 0 {name=lMPVBG2g lab=VSS}
+C {lab_pin.sym} 320 1370 0 0 {name=lMPVBG2s lab=VBGU1}
+C {lab_pin.sym} 320 1400 0 0 {name=lMPVBG2b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPVBG W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1430 0 0 {name=lMPVBGd lab=VBG}
+C {lab_pin.sym} 580 1400 0 0 {name=lMPVBGg lab=ENA}
+C {lab_pin.sym} 620 1370 0 0 {name=lMPVBGs lab=VBGU2}
+C {lab_pin.sym} 620 1400 0 0 {name=lMPVBGb lab=VDD}
+T {short switch, so that ENA rising puts little charge on VBG} 640 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=MNOFF W=0.42 L=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 0 {name=lMNOFFd lab=VOFF}
+C {lab_pin.sym} 880 1400 0 0 {name=lMNOFFg lab=VDD}
+C {lab_pin.sym} 920 1430 0 0 {name=lMNOFFs lab=VSS}
+C {lab_pin.sym} 920 1400 0 0 {name=lMNOFFb lab=VSS}
+T {about 120 kOhm at each corner. Gate on VDD, because a long MDVBG would put its channel charge on VBG when ENAB falls.} 940 1340 0 0 0.2 0.2 {}
 T {START-UP CLAMP} 1500 800 0 0 0.3 0.3 {}
 T {While FC is high a follower from VDD holds TAIL, and through Le the core sources, near ground. Until MT is biased nothing else holds TAIL, and the plates of the enabled bank bits, falling from VDD, drag the sources down.} 1500 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MNCLAMP W=1 L=0.5 nf=1 mult=1

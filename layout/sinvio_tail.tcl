@@ -83,8 +83,10 @@ proc mos {name type w l nf x y drain gate source} {
     terminal $gate m1 [expr {$left + 0.15}] [expr {$top + 0.23}]
 
     # source on even strips low, drain on odd strips high
-    set ys [expr {$cy - $w / 4.0}]
-    set yd [expr {$cy + $w / 4.0}]
+    # A narrow finger moves both contacts toward its centre, so that they stay 0.14 um clear of the gate bars.
+    set shift [expr {min($w / 4.0, $w / 2.0 + $offset - 0.3)}]
+    set ys [expr {$cy - $shift}]
+    set yd [expr {$cy + $shift}]
     set xs [expr {$first - 0.15}]
     set xd [expr {$first + $pitch + 0.15}]
     for {set k 0} {$k <= $nf} {incr k} {
@@ -115,7 +117,7 @@ proc tap {type net x1 x2 y} {
 }
 
 # Draw the channel above a row: one metal2 track per net, risers ending on them.
-set trunk_order {VSS VDD TAIL VBG VCMD IREF ENA FC ENAB FCB PB NT VCASC TM TMR NG NGA VS VSF RFB FCD FOOT1 FOOT2 VCLAMP}
+set trunk_order {VSS VDD TAIL VBG VCMD IREF ENA FC ENAB FCB PB NT VCASC TM TMR NG NGA VS VSF RFB FCD FOOT1 FOOT2 VCLAMP VBGU1 VBGU2 VOFF}
 set trunk_x0 -2.0
 proc trunk_x {net} { return [expr {$::trunk_x0 - 0.8 * [lsearch $::trunk_order $net]}] }
 set spans [dict create]
@@ -222,9 +224,10 @@ set top [row [list \
     {mnfs nfet 5 0.15 1 RFB FC VSS} \
     {mdnt nfet 1 0.15 1 NT ENAB VSS} \
     {mdvcasc nfet 1 0.15 1 VCASC ENAB VSS} \
-    {mdvbg nfet 1 0.15 1 VBG ENAB VSS} \
+    {mdvbg nfet 1 0.15 1 VBG ENAB VOFF} \
+    {mnoff nfet 0.42 12 1 VOFF VDD VSS} \
     {mdvcmd nfet 1 0.15 1 VCMD ENAB VSS} \
-    {mdtail nfet 1 0.15 1 TAIL ENAB VSS} \
+    {mdtail nfet 1 0.15 1 TAIL ENAB VOFF} \
     {mnclamp nfet 1 0.5 1 VDD FC VCLAMP} \
     {mclampd nfet 1 0.15 1 VCLAMP VCLAMP VSS} \
     {mclamp nfet 4 0.15 1 VDD VCLAMP TAIL} \
@@ -242,6 +245,9 @@ set top [row [list \
     {mpu pfet 1 0.15 1 PB ENA VDD} \
     {mpi pfet 2 0.15 1 ENAB ENA VDD} \
     {mpfi pfet 2 0.15 1 FCB FC VDD} \
+    {mpvbg1 pfet 0.5 20 1 VBGU1 VSS VDD} \
+    {mpvbg2 pfet 0.5 20 1 VBGU2 VSS VBGU1} \
+    {mpvbg pfet 1 0.15 1 VBG ENA VBGU2} \
 ] $top p]
 
 # CORE GATE REPLICA

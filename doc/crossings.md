@@ -38,13 +38,20 @@ marks a miss. `CROSSING_BENCHES` and `CROSSINGS` select part of the set.
 
 ## Results
 
-The rneg and pdown benches ran on the final netlists (commit 775b4b4 with the 5.5 um C1 MIMs that the
-next commit adds), and the ready, divider and ctrl benches on commit 8877b3d, whose peak detector,
-comparator, divider and logic are the final ones. The tune bench has not been run at the crossings
-on this cut; it stays in `signoff/pending`.
+The rneg and pdown benches ran on the netlists of commit 775b4b4 with the 5.5 um C1 MIMs that the
+next commit adds, the ready, divider and ctrl benches on commit 8877b3d, whose peak detector,
+comparator, divider and logic were final then, and the tune bench on commit 5032103
+(`make crossings CROSSING_BENCHES=tune`, folders `build/xtune/crossings_tune`). Every run simulates
+the extracted core, tail and varactor and the other blocks from their schematics. The peak detector's
+follower switch has grown longer since (commit 7889d1e), which the ready bench at the crossings has
+not been run with.
 
 | Row | Unit | Limit | ss_cold_high | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high |
 |---|---|---|---|---|---|---|
+| freq_low | GHz | 2.36 or less | 2.260 | 2.314 | 2.311 | 2.262 |
+| freq_high | GHz | 2.5 or more | 2.523 | 2.611 | 2.596 | 2.544 |
+| freq_overlap | MHz | 0 or more | -19.96 (missed) | 65.16 | 40.13 | -7.725 (missed) |
+| swing | mVpp | 400 or more | 1944 | 1494 | 1399 | 2021 |
 | rneg_ratio | x | 3 or more | 3.416 | 3.157 | 3.447 | 3.157 |
 | cm_stability | x | 0.5 or less | 0.2997 | 0.2951 | 0.3795 | 0.2178 |
 | code_step | MHz | 0 or more | 14.48 | 12.27 | 11.89 | 15.3 |
@@ -54,5 +61,13 @@ on this cut; it stays in `signoff/pending`.
 | iq_phase_nominal | deg | 85 to 95 | 90.09 | 89.82 | 89.78 | 90 |
 | ctrl_sequence | count | 0 or less | 0 | 0 | 0 | 0 |
 
-Every locked row holds at the four crossings. le_benefit, our own row, misses at the two fast and
-hot crossings as it does at ff_hot. The power-down current is set by the bank's weak divider.
+freq_overlap, a locked row, is missed at the two crossings with VDD at 1.98 V and the MIMs high. At
+ss_cold_high the bands are only 17 to 44 MHz wide and leave gaps of up to 20 MHz. The higher supply
+lets the tank swing further (5.4 Vppd at the gates against 4.7 at ss_cold, code 1), and the core,
+running in class C, lifts the sources' mean level with it, from 1.04 V to 1.23 V. The varactor's
+gate then stands at most 0.37 V above its diffusion at VTUNE 1.6 V, below the slow, cold threshold,
+so each band loses its low end (code 1 reaches down to 2.440 GHz against 2.408 GHz at ss_cold).
+These levels come from a scratch copy of the tune bench that saves the gate and source nodes, run at
+ss_cold and ss_cold_high on the same commit. This is open in `signoff/pending`. le_benefit, our own row, misses
+at the two fast and hot crossings as it does at ff_hot. The power-down current is set by the bank's
+weak divider.

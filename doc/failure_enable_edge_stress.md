@@ -32,7 +32,7 @@ The other top rows hardly moved. At ff_hot, t_amp went from 0.0661 to 0.0664 us,
 0.1064 to 0.1061 us and swing_at_ready from 1786 to 1787 mVpp. In the ready bench at ff_hot the
 READY trip, mean - 3 sigma of 4 samples, is 456.4 mVpp before and 456.3 mVpp after.
 
-## What remains
+## Power-down level
 
 At ff_hot the margin is still -1.3 mV, and the bench's start condition sets it. The 1 mV
 differential seed at t = 0 rings the gate tank at up to 4 mV, and about 1.5 mV is left at EN. At
@@ -41,8 +41,49 @@ VDD. With the seed removed from the scratch deck the least margin is -0.08 mV, b
 still move 0.2 mV above VDD at ENA's edge while the gates have risen only 0.12 mV. A repair on DP
 and DN alone therefore cannot give the row any room. Power-down holds the core and the buffer pair
 at exactly 1.98 V, so margin needs either a gate bias above ground in power-down (VBG, in the drawn
-tail) or a seed applied once the gates are biased. We tried neither.
+tail) or a seed applied once the gates are biased. Both are now in the design, as below.
 
-The figures are `signoff sim` runs on the schematics of 5032103, before and after this change: top
+The figures are `signoff sim` runs on commit 5032103, before and after this change: top
 at ff_hot before, top at each corner after, and ready at ff_hot with 4 samples before and after. The
 before figures at tt and ss_cold are the datasheet's.
+
+The top bench now gives its 1 mV step once the core turns on (7889d1e). The default run at ff_hot
+then read -0.08 mV, buffer gate to drain 1.98008 V at 1.67 ns, because MDVBG held VBG and MDTAIL
+held TAIL at ground while every drain sat at VDD. We now hold both some tens of millivolts above
+ground with EN low. A weak pull-up into VBG (MPVBG1 and MPVBG2, 0.5 um by 20 um with their gates on
+VSS, and the switch MPVBG on ENA) drives 0.17 to 0.48 uA into MNOFF, a 0.42 um by 12 um NMOS with its
+gate on VDD, to which MDVBG and MDTAIL now return. The pull-up is a saturated PMOS and the pull-down a
+triode NMOS, so mobility and temperature largely cancel and the level follows VDD less a threshold.
+The long devices sit behind the short switches, so that ENA's edge takes little charge from VBG.
+With VBG alone raised, the core's drain to source stayed at the rating (1.979997 V at ff_hot, and
+1.800001 V at tt where the sources sat 1 uV below ground), which is why TAIL shares the level. TAIL
+draws almost no current in power-down, but it is now held through about 120 kOhm, so a bank code
+change with EN low moves TAIL and VBG for about a microsecond (B2 rising in the pdown bench lifted
+VBG from 37 to 62 mV at tt).
+
+| Corner | VBG, EN low (mV) | TAIL, EN low (mV) |
+|---|---|---|
+| ss_cold | 21.6 | 21.4 |
+| tt | 37.2 | 36.9 |
+| ff_hot | 59.0 | 58.6 |
+
+| Top bench, default run | ff_hot before | ff_hot after | tt before | tt after |
+|---|---|---|---|---|
+| stress_margin_v | -0.00008 | 0.0290 | 0.1800 | 0.1986 |
+| t_amp_us | 0.06613 | 0.06611 | 0.06631 | 0.06649 |
+| ready_lag_us | 0.10641 | 0.10644 | 0.10623 | 0.10605 |
+| swing_at_ready_mvpp | 1786.2 | 1785.7 | 1782.7 | 1779.9 |
+| cm_fraction | 0.05614 | 0.05609 | 0.05774 | 0.05776 |
+| power_mw | 9.729 | 9.728 | 7.856 | 7.856 |
+
+At ff_hot the least pair is now core M2 gate to drain, 1.951 V at 78 ns in the running tank. Through
+enable the core pairs and the buffer gate to drain keep at least 58.6 mV, and the buffer drain to
+source 34.7 mV at 3.05 ns (6.9 mV before). The least of the six READY-only runs at ff_hot is
+0.0289 V (32.001 MHz, EN phase 1). The power-down current at ff_hot rose from 1.59 to 2.08 uA. With
+EN high, VBG of the tail alone (TAIL held at 0.5 V) is within 0.03 mV of its old value at every
+corner, and the tail block grew by 4% (20057 to 20852 um2).
+
+The VBG and TAIL levels are operating points of the whole macro with EN low, with the extracted tail.
+The top and pdown figures are `signoff sim` runs at 7889d1e before and with this change, and
+`signoff run signoff/sinvio_tail.toml` passes with the new layout. We did not run ss_cold or the
+other benches.
