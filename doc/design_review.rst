@@ -120,7 +120,8 @@ that covers it. No limit of the specification was eased.
        the settled tune bench, the larger swing of the 1.5 mA core narrowed the bands and freq_low
        read 2.381 GHz at ff_hot, so the core's C1 MIMs grew from 5 to 5.5 um, which moves the whole
        band down by about 35 MHz. The band keeps well under the 2% we aimed for beyond each end
-       (see the datasheet); widening it costs ratio at the low codes.
+       (see the datasheet). Three attempts reached 2% at both ends with the ratio above 3, but each
+       took the core's gate to drain voltage at ff_hot over 1.98 V (doc/band_margin_attempts.md).
      - freq_low, freq_high and freq_overlap on the extracted views at every corner
    * - R11
      - The power-down average covered 9.6 CLK periods, so one edge's charge was never returned and
@@ -216,17 +217,20 @@ that covers it. No limit of the specification was eased.
        (doc/failure_bank_plates_at_vdd.md). A follower holds the tail node near ground while FC is
        high, so the sources no longer fall below ground at enable
        (doc/failure_sources_below_ground_at_start.md), and the top bench starts with GN at ground.
-       At ff_hot VDD is the 1.98 V rating itself, so in power-down every pair from VDD to ground sits
-       at the rating, and millivolt steps at enable (ENA's edge coupling onto DP, DN, and the start
-       condition ringing at the gates) still take the row about 0.01 V over there. It stays open.
+       At ff_hot VDD is the 1.98 V rating itself, so in power-down every pair from VDD to ground sat
+       at the rating and millivolt steps at enable took the row over. The peak detector's follower
+       switch is now slower, and VBG and the tail node are held 20 to 60 mV above ground with EN low
+       (doc/failure_enable_edge_stress.md), which gives 0.029 V at ff_hot. The bench judges code 4
+       only. At code 0 with VTUNE 0.2 V the core's gate to drain reaches 2.51 V at ff_hot
+       (doc/failure_top_code_stress.md), which needs an amplitude loop or a tail current set by the
+       code. That case stays open in signoff/pending.
      - stress_margin (own row, top bench), tests/test_stress.py
    * - R23
      - The top bench's TRRANDOM noise currents put out nothing, so start-up grew from round-off.
      - serious
-     - The noise stand-in is removed and no noise is claimed. The top bench starts from a 1 mV
-       differential condition (GP at 1 mV, GN at ground) with EN at 1.5 ns. That condition rings down
-       within a few ns, before the tail is on, so the tank grows from what is left then: 20 uV to
-       0.3 mV at ff_hot (top bench probe on 8877b3d), about the tank's thermal level (kT/C is near
-       0.2 mV rms on 100 fF). The tune bench starts from the biased operating point with a 0.5 fC
-       differential kick.
+     - The noise stand-in is removed and no noise is claimed. The top bench starts powered down
+       with no initial condition, and a 1 mV differential step at the gates is given once the core
+       turns on, taken as its gates standing 0.3 V above its sources (a latch node in the bench that
+       only charges). At ff_hot that is about 9 ns after EN. The tune bench starts from the biased
+       operating point with a 0.5 fC differential kick.
      - startup_time from the 1 mV start

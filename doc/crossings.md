@@ -38,13 +38,13 @@ marks a miss. `CROSSING_BENCHES` and `CROSSINGS` select part of the set.
 
 ## Results
 
-The rneg and pdown benches ran on the netlists of commit 775b4b4 with the 5.5 um C1 MIMs that the
-next commit adds, the ready, divider and ctrl benches on commit 8877b3d, whose peak detector,
-comparator, divider and logic were final then, and the tune bench on commit 5032103
-(`make crossings CROSSING_BENCHES=tune`, folders `build/xtune/crossings_tune`). Every run simulates
-the extracted core, tail and varactor and the other blocks from their schematics. The peak detector's
-follower switch has grown longer since (commit 7889d1e), which the ready bench at the crossings has
-not been run with.
+The rneg bench ran on the netlists of commit 775b4b4 with the 5.5 um C1 MIMs that the next commit
+adds, the divider and ctrl benches on commit 8877b3d, whose divider and logic are the final ones,
+the tune bench on commit 5032103 (`make crossings CROSSING_BENCHES=tune`, folders
+`build/xtune/crossings_tune`), and the ready and pdown benches on commit 74a74d7 with the final peak
+detector and tail (folders `build/xrp/crossings_ready` and `build/xrp/crossings_pdown`). The tail
+has changed since the tune run only in what it does with EN low. Every run simulates the extracted
+core, tail and varactor and the other blocks from their schematics.
 
 | Row | Unit | Limit | ss_cold_high | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ not been run with.
 | cm_stability | x | 0.5 or less | 0.2997 | 0.2951 | 0.3795 | 0.2178 |
 | code_step | MHz | 0 or more | 14.48 | 12.27 | 11.89 | 15.3 |
 | le_benefit | x | 1 or more | 1.003 | 0.9824 (missed) | 1.005 | 0.9833 (missed) |
-| pdown_current | uA | 5 or less | 1.096 | 1.315 | 1.202 | 1.32 |
+| pdown_current | uA | 5 or less | 1.530 | 1.508 | 1.383 | 1.706 |
 | ready_threshold_nominal | mVpp | 320 or more | 464.2 | 426.8 | 430.1 | 460.6 |
 | iq_phase_nominal | deg | 85 to 95 | 90.09 | 89.82 | 89.78 | 90 |
 | ctrl_sequence | count | 0 or less | 0 | 0 | 0 | 0 |
@@ -70,4 +70,4 @@ so each band loses its low end (code 1 reaches down to 2.440 GHz against 2.408 G
 These levels come from a scratch copy of the tune bench that saves the gate and source nodes, run at
 ss_cold and ss_cold_high on the same commit. This is open in `signoff/pending`. le_benefit, our own row, misses
 at the two fast and hot crossings as it does at ff_hot. The power-down current is set by the bank's
-weak divider.
+weak divider and the pull-up that holds VBG and the tail node above ground.

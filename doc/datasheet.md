@@ -39,9 +39,11 @@ When EN rises, ENA follows at once and FC speeds up the bias until the third gat
 whole VBG replica scaled so that VBG cannot overshoot. While FC is high, a follower from VDD also
 holds the tail node, and through Le the core sources, near ground until the tail mirror is
 biased. The comparator is clocked from the fifth gated rise, and READY rises after two
-consecutive decisions above threshold. With EN low the tail, VBG, VCMD and the detector are pulled
-to their off rails, the reference diode's foot switch is open, and CLK is stopped in one kit AND
-cell ahead of every flop. The bank's weak divider (1.6 uA) is the largest power-down current.
+consecutive decisions above threshold. With EN low, VCMD and the detector are pulled to their off
+rails, while VBG and the tail node are held 20 to 60 mV above ground by a pull-up of 0.2 to 0.5 uA
+into a long pull-down, so that no device of the core or buffer sits at the full supply across a
+terminal pair. The reference diode's foot switch is open, and CLK is stopped in one kit AND cell
+ahead of every flop. The bank's weak divider (1.6 uA) is the largest power-down current.
 
 ## Pins
 
@@ -92,7 +94,9 @@ the logic's own current, and the ctrl bench judges those kit cells as transistor
 | Model frequency against the transistors (%) | 0.47 | 0.45 | 0.50 | 2 or less |
 
 The band keeps 0.7% beyond 2.36 GHz at ff_hot and 0.7% beyond 2.50 GHz at ss_cold, short of the 2%
-we aimed for. Widening it takes variable capacitance that lowers the ratio at the low codes.
+we aimed for. Three recorded attempts (removing the fixed MIM at the sources and growing C1) reached
+2% at both ends with the ratio above 3, but each took the core's gate to drain voltage at ff_hot over
+1.98 V, so none was kept (`doc/band_margin_attempts.md`).
 
 ![Bands at the three corners](tuning.png)
 
@@ -122,10 +126,15 @@ terminal-pair voltage of each device while the tank runs (from 20 ns on) at mid-
 | Varactor | 0.877 | 0.855 | 0.777 | 1.203 |
 
 No junction is forward biased by more than 2 mV while the tank runs. The least margin over the whole
-run is 0.298 V at ss_cold and 0.172 V at tt, and -0.009 V at ff_hot. At ff_hot VDD is the rating
-itself, so in power-down the core's and the buffer's gate-to-drain and drain-to-source pairs sit at
-exactly 1.98 V, and at enable ENA's edge lifts DP, DN 9 mV above VDD while the buffer gates are still
-at ground (buffer gate to drain 1.989 V at 1.83 ns). That stays open in `signoff/pending`.
+run is 0.303 V at ss_cold, 0.199 V at tt and 0.029 V at ff_hot. At ff_hot VDD is the rating
+itself, so with EN low VBG and the tail node are held 20 to 60 mV above ground, which keeps every
+pair of the core and buffer that runs from VDD to ground below the rating through enable.
+
+The table holds at mid-band only. At code 0 with VTUNE 0.2 V, where the tank impedance is highest,
+the gates swing 2.6 to 3 times as far as at code 7, and the core's gate to drain reaches 2.07 V at tt
+and 2.51 V at ff_hot (scratch copy of the top bench on commit 74a74d7). The top codes are therefore
+overstressed until the amplitude is regulated, which is open in `signoff/pending`
+(`doc/failure_top_code_stress.md`).
 
 ## Coils
 
