@@ -105,9 +105,9 @@ that covers it. No limit of the specification was eased.
        (doc/le_attempts.md). The coils are
        modelled with a capacitance from each end to ground (lb_cap, le_cap in the top level), and
        `make coils` finds the largest value at which every locked row of the tune and rneg benches
-       still holds at every corner. That sweep has not been run on this cut, so the datasheet gives
-       no tolerated capacitance yet (open in signoff/pending). The band keeps only 0.7% beyond each
-       end, so the tolerated value will be small.
+       still holds at every corner. On this cut that is 3 fF at each Lb end and 20 fF at each Le end
+       (commit 74a74d7), which the band's 0.7% margin at ss_cold sets. A real 22 nH part carries far
+       more, so the item stays open in signoff/pending with the band margin.
      - `make coils` (flow/coil_sweep.py, tested on synthetic run folders)
    * - R10
      - The schematics carried no p-well to deep n-well junction and 10 fF of source wiring, so

@@ -143,13 +143,17 @@ with the resistance that gives Q 10 at 2.43 GHz.
 
 | Coil | Inductance | Series resistance | Capacitance tolerated from each end |
 |---|---|---|---|
-| Lb, GP or GN to the centre tap | 22.4 nH | 34.2 Ohm | not yet measured |
-| Le, SP or SN to TAIL | 25 nH | 38.2 Ohm | not yet measured |
+| Lb, GP or GN to the centre tap | 22.4 nH | 34.2 Ohm | 3 fF |
+| Le, SP or SN to TAIL | 25 nH | 38.2 Ohm | 20 fF |
 
-`make coils` adds a capacitance from each coil end to ground (lb_cap and le_cap) and finds the largest
-value at which every row of the tune and rneg benches still holds at every corner. It has not been run
-on this cut. A partial run on an earlier tank (tt only) showed 30 fF on each Lb end moving the top
-band by 6%, so the tolerated value will be a few tens of femtofarads at most.
+`make coils` adds one capacitance from each end of every Lb (lb_cap) or every Le (le_cap) to ground
+and runs the tune and rneg benches at the three corners. Every row of both benches held with 3 fF at
+each Lb end and with 20 fF at each Le end, and the next values swept, 4 fF and 30 fF, took the
+highest frequency at ss_cold to 2.4954 and 2.4939 GHz (sweep on commit 74a74d7, folders
+`build/signoff/coils_lb_cap` and `build/signoff/coils_le_cap`). The gate end costs about 0.2% of
+frequency a femtofarad, the source end about a tenth of that, and the band's 0.7% margin at ss_cold
+sets both figures. A bought 22 nH part carries far more than 3 fF of its own, so the band margin,
+not the coil, limits which coils the macro can use. This stays open in `signoff/pending`.
 
 ## Source inductance Le
 
