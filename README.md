@@ -1,7 +1,7 @@
 # Sinvio
 
 Sinvio is a 2.4 GHz VCO macro in SKY130 for the duty-cycled radio of a wearable ECG patch. It covers
-2.36 to 2.50 GHz at every corner and reaches full amplitude within 0.5 us of EN, so the radio can sleep
+2.36 to 2.50 GHz at its three sign-off corners and reaches full amplitude within 0.5 us of EN, so the radio can sleep
 between packets. The core is a balanced Colpitts pair on nfet_01v8 with an added inductance Le in each
 source path, tuned by MOS varactors and a 3-bit MIM bank. A common-source buffer drives a CML
 divide-by-2 that gives quadrature, and a peak detector with a StrongARM comparator raises READY once the
@@ -23,13 +23,14 @@ tank was redesigned for a lower swing on its 1.8 V devices and then for the rati
 150 um pair at 1.5 mA, C1 MIMs of 5.5 um, Lb 22.4 nH, Le 25 nH, a 120 um varactor pair and a coarse
 bank whose plates are biased inside the switches' rating.
 
-The last clean-clone `.ci/run` (commit c44773a, 3864 s) ended `SIGNOFF OPEN` for `sinvio`, whose two
-failing rows stand in `signoff/pending`, and `SIGNOFF PASS` for `sinvio_core`, `sinvio_varactor` and
-`sinvio_tail`, whose line it prints last. The second cut is not closed. `signoff/pending` holds what is open, and `.ci/run` prints it: the
-device stress row at ff_hot (about 0.01 V over at enable), the Le benefit at the top codes at tt and
-ff_hot, the tune bench at the crossings, the coil-capacitance sweep and the CI
-time. The figures and the runs behind them are in the datasheet (`doc/datasheet.md`), and each review
-finding's state is in `doc/design_review.rst`.
+The last clean-clone `.ci/run` (commit 8b38c60, 1355 s) ended `SIGNOFF OPEN` for `sinvio`, whose one
+failing row (the Le benefit at the top codes at tt and ff_hot) stands in `signoff/pending`, and
+`SIGNOFF PASS` for `sinvio_core`, `sinvio_varactor` and `sinvio_tail`, whose line it prints last.
+The second cut is not closed. `signoff/pending`, which `.ci/run` prints, also holds what no row
+judges yet: the core is overstressed at the top codes, where nothing limits the swing, two crossings
+leave gaps between bands at 1.98 V, the band keeps only 0.7% beyond each limit, and each Lb end
+tolerates only 3 fF. The figures and the runs behind them are in the datasheet (`doc/datasheet.md`),
+and each review finding's state is in `doc/design_review.rst`.
 
 ## Use
 
