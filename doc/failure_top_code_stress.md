@@ -14,7 +14,11 @@ VTUNE at 0.2 V (commit 74a74d7, folders build/scratch/topc0) gave these least ma
 The core current sets the amplitude at every code, since nothing regulates it. The current must be
 high enough for a ratio of 3 at code 7 and ss_cold, so the top codes run far above what the buffer
 and divider need. The repair is an amplitude that does not follow the tank impedance, either a loop
-from the peak detector onto the tail or a tail current set by the coarse code. Neither is designed
-yet, and the case stays open in `signoff/pending`. The same control would free the margin that the
+from the peak detector onto the tail or a tail current set by the coarse code. A study on the
+schematics (`doc/amplitude_control_study.md`) found that a current set by the code leaves no window
+between the stress at ff_hot and the ratio at ss_cold, that the peak detector cannot see the tank's
+swing through the saturated buffer, and that a loop which senses the lower core gate and takes
+current from the tail's mirror held code 0 at ff_hot with 22 mV of margin and the ratio unchanged.
+That loop is not in the design yet, and the case stays open in `signoff/pending`. The same control would free the margin that the
 band attempts (doc/band_margin_attempts.md) ran out of, and would keep the sources' mean level from
 rising with the supply (doc/failure_bands_at_high_supply.md).
