@@ -119,7 +119,7 @@ folders are under build/h2/, which is not kept.
 | power_mw at tt, ff_hot | 7.86, 9.73 | | , 9.73 | 7.87, 9.74 | 12 or less at tt |
 | t_amp_us at tt, ff_hot, worst of the top runs | 0.066, 0.066 | | , 0.066 | 0.066, 0.066 | 0.5 or less |
 
-The c44773a column is the clean-clone CI run named in the datasheet, except code_step, which comes
+The c44773a column is the clean-clone CI run of that commit, except code_step, which comes
 from our rneg runs of c44773a (base_rneg_ss, base_rneg_ff), and the core's gate to drain, which is
 the datasheet's largest terminal pair of the core while the tank runs. The A
 stress figure is from the screening deck at code 4, VTUNE 0.9 V, where the gate reaches -0.137 V.
