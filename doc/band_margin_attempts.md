@@ -121,7 +121,7 @@ folders are under build/h2/, which is not kept.
 
 The c44773a column is the clean-clone CI run of that commit, except code_step, which comes
 from our rneg runs of c44773a (base_rneg_ss, base_rneg_ff), and the core's gate to drain, which is
-the datasheet's largest terminal pair of the core while the tank runs. The A
+that run's largest terminal pair of the core while the tank runs. The A
 stress figure is from the screening deck at code 4, VTUNE 0.9 V, where the gate reaches -0.137 V.
 At tt attempt C keeps stress_margin_v at 0.171 V (0.172 V on c44773a), and its core stays at 1.644 V
 gate to drain.
