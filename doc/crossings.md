@@ -42,8 +42,10 @@ The rneg bench ran on the netlists of commit 775b4b4 with the 5.5 um C1 MIMs tha
 adds, the divider and ctrl benches on commit 8877b3d, whose divider and logic are the final ones,
 the tune bench on commit 5032103 (`make crossings CROSSING_BENCHES=tune`, folders
 `build/xtune/crossings_tune`), and the ready and pdown benches on commit 74a74d7 with the final peak
-detector and tail (folders `build/xrp/crossings_ready` and `build/xrp/crossings_pdown`). The tail
-has changed since the tune run only in what it does with EN low. Every run simulates the extracted
+detector and tail (folders `build/xrp/crossings_ready` and `build/xrp/crossings_pdown`). Since the
+tune run the tail has changed only in what it does with EN low and the peak detector only in the
+length of its follower switch, and the ready bench at the crossings read the same trips on 74a74d7
+as on 8877b3d. Every run simulates the extracted
 core, tail and varactor and the other blocks from their schematics.
 
 | Row | Unit | Limit | ss_cold_high | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high |
