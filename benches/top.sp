@@ -36,9 +36,10 @@ XLOAD ip in qp qn 0 bench_cml_load
 
 * START
 * The macro starts powered down, with no initial condition. Once the core turns on, taken as its
-* gates standing 0.3 V above its sources, a 1 mV differential step at the gates starts the tank.
-* The latch node only charges, in about 50 ps, so the step is given once.
-.param kick_cap=0.27f
+* gates standing 0.3 V above its sources, 0.54 fC a side at the gates starts the tank, a differential
+* step of 0.8 to 1.7 mV over the corners. The latch node only charges, in about 50 ps, so the step is
+* given once.
+.param kick_cap=0.54f
 Blatch latch 0 I='-20m*(1-v(latch))*(1+tanh((v(xdut.gp)+v(xdut.gn)-v(xdut.sp)-v(xdut.sn)-0.6)/0.02))/2'
 Clatch latch 0 1p
 Bkickp kickp 0 V='v(latch)'

@@ -153,7 +153,7 @@ that covers it. No limit of the specification was eased.
      - moderate
      - EN crosses half supply at 1.5 ns in the top bench, and every transient bench says what it
        starts from.
-     - startup_time from the 1 mV start
+     - startup_time from the step at turn-on
    * - R16
      - cm_fraction was named as coverage but no row judged it.
      - moderate
@@ -229,8 +229,9 @@ that covers it. No limit of the specification was eased.
      - The top bench's TRRANDOM noise currents put out nothing, so start-up grew from round-off.
      - serious
      - The noise stand-in is removed and no noise is claimed. The top bench starts powered down
-       with no initial condition, and a 1 mV differential step at the gates is given once the core
-       turns on, taken as its gates standing 0.3 V above its sources (a latch node in the bench that
-       only charges). At ff_hot that is about 9 ns after EN. The tune bench starts from the biased
-       operating point with a 0.5 fC differential kick.
-     - startup_time from the 1 mV start
+       with no initial condition, and 0.54 fC a side is put on the gates once the core turns on,
+       taken as its gates standing 0.3 V above its sources (a latch node in the bench that only
+       charges). That is a differential step of 0.8 to 1.7 mV, about 9 ns after EN at ff_hot, 24 ns
+       at tt and 44 ns at ss_cold. The tune bench starts from the biased operating point with a
+       0.5 fC differential kick.
+     - startup_time from the step at turn-on

@@ -47,7 +47,7 @@ The figures are `signoff sim` runs on commit 5032103, before and after this chan
 at ff_hot before, top at each corner after, and ready at ff_hot with 4 samples before and after. The
 before figures at tt and ss_cold are the datasheet's.
 
-The top bench now gives its 1 mV step once the core turns on (7889d1e). The default run at ff_hot
+The top bench now gives its start step once the core turns on (7889d1e). The default run at ff_hot
 then read -0.08 mV, buffer gate to drain 1.98008 V at 1.67 ns, because MDVBG held VBG and MDTAIL
 held TAIL at ground while every drain sat at VDD. We now hold both some tens of millivolts above
 ground with EN low. A weak pull-up into VBG (MPVBG1 and MPVBG2, 0.5 um by 20 um with their gates on
