@@ -220,7 +220,7 @@ that covers it. No limit of the specification was eased.
        At ff_hot VDD is the 1.98 V rating itself, so in power-down every pair from VDD to ground sat
        at the rating and millivolt steps at enable took the row over. The peak detector's follower
        switch is now slower, and VBG and the tail node are held 20 to 60 mV above ground with EN low
-       (doc/failure_enable_edge_stress.md), which gives 0.029 V at ff_hot. The bench judges code 4
+       (doc/failure_enable_edge_stress.md), which gives 0.030 V at ff_hot. The bench judges code 4
        only. At code 0 with VTUNE 0.2 V the core's gate to drain reaches 2.51 V at ff_hot
        (doc/failure_top_code_stress.md), which needs an amplitude loop or a tail current set by the
        code. That case stays open in signoff/pending.

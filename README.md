@@ -23,7 +23,7 @@ tank was redesigned for a lower swing on its 1.8 V devices and then for the rati
 150 um pair at 1.5 mA, C1 MIMs of 5.5 um, Lb 22.4 nH, Le 25 nH, a 120 um varactor pair and a coarse
 bank whose plates are biased inside the switches' rating.
 
-The last clean-clone `.ci/run` (commit 8b38c60, 1355 s) ended `SIGNOFF OPEN` for `sinvio`, whose one
+The last clean-clone `.ci/run` (commit 9ac2aef, 1593 s) ended `SIGNOFF OPEN` for `sinvio`, whose one
 failing row (the Le benefit at the top codes at tt and ff_hot) stands in `signoff/pending`, and
 `SIGNOFF PASS` for `sinvio_core`, `sinvio_varactor` and `sinvio_tail`, whose line it prints last.
 The second cut is not closed. `signoff/pending`, which `.ci/run` prints, also holds what no row

@@ -61,7 +61,7 @@ ahead of every flop. The bank's weak divider (1.6 uA) is the largest power-down 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 8b38c60, with an empty HOME, read
+The figures below come from `.ci/run` on a clean clone of commit 9ac2aef, with an empty HOME, read
 from its run folders. Corners are tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The
 core, varactor and tail are their extractions and the other blocks are schematics. The top bench
 runs the control logic's kit-cell netlist in Icarus through d_cosim, so its supply power leaves out
@@ -75,13 +75,13 @@ the logic's own current, and the ctrl bench judges those kit cells as transistor
 | Least swing at the divider input (mVppd) | 1666 | 1724 | 1703 | 400 or more |
 | EN to amplitude within 10% of final (us), 32 MHz | 0.068 | 0.066 | 0.066 | 0.5 or less |
 | READY after the amplitude (us), 32 MHz | 0.105 | 0.106 | 0.106 | 0.2 or less |
-| Swing when READY rises (mVppd), 32 MHz | 1706 | 1780 | 1786 | 320 or more |
+| Swing when READY rises (mVppd), 32 MHz | 1708 | 1781 | 1786 | 320 or more |
 | Common-mode swing over differential swing at the gates | 0.060 | 0.058 | 0.056 | 0.1 or less |
-| I leads Q (deg), whole circuit | 89.97 | 90.00 | 89.99 | 85 to 95 at tt |
+| I leads Q (deg), whole circuit | 89.97 | 89.98 | 89.98 | 85 to 95 at tt |
 | Supply power at mid-band (mW) | 6.21 | 7.86 | 9.73 | 12 or less at tt |
-| Least device stress margin from EN on, mid-band (V) | 0.303 | 0.199 | 0.029 | 0 or more |
+| Least device stress margin from EN on, mid-band (V) | 0.303 | 0.199 | 0.030 | 0 or more |
 | Worst over CLK 32 and 48 MHz and three EN phases: start-up, READY lag (us) | 0.068, 0.105 | 0.066, 0.106 | 0.066, 0.106 | 0.5, 0.2 or less |
-| Least swing when READY rises over the same runs (mVppd) | 1705 | 1777 | 1785 | 320 or more |
+| Least swing when READY rises over the same runs (mVppd) | 1706 | 1778 | 1784 | 320 or more |
 | READY trip, mean - 3 sigma of 30 samples (mVppd) | 377 | 402 | 422 | 320 or more |
 | I leads Q under mismatch, mean - 3 sigma to mean + 3 sigma (deg) | 87.9 to 91.9 | 87.8 to 92.1 | 87.5 to 92.6 | 85 to 95 |
 | Control logic sequencing errors, kit cells, CLK 32 and 48 MHz | 0 | 0 | 0 | 0 |
@@ -125,14 +125,14 @@ terminal-pair voltage of each device while the tank runs (from 20 ns on) at mid-
 
 | Device | ss_cold (V) | tt (V) | ff_hot (V) | Margin at ff_hot (V) |
 |---|---|---|---|---|
-| Core M1, M2 | 1.612 | 1.761 | 1.951 | 0.029 |
+| Core M1, M2 | 1.612 | 1.761 | 1.950 | 0.030 |
 | Bank switch 2 (on) | 1.509 | 1.678 | 1.849 | 0.131 |
-| Buffer pair | 1.619 | 1.743 | 1.788 | 0.192 |
-| Bank switches 0 and 1 (off) | 1.217 | 1.422 | 1.613 | 0.367 |
-| Varactor | 0.873 | 0.842 | 0.777 | 1.203 |
+| Buffer pair | 1.619 | 1.743 | 1.786 | 0.194 |
+| Bank switches 0 and 1 (off) | 1.216 | 1.422 | 1.612 | 0.368 |
+| Varactor | 0.873 | 0.842 | 0.776 | 1.204 |
 
 No junction is forward biased by more than 2 mV while the tank runs. The least margin over the whole
-run is 0.303 V at ss_cold, 0.199 V at tt and 0.029 V at ff_hot. At ff_hot VDD is the rating
+run is 0.303 V at ss_cold, 0.199 V at tt and 0.030 V at ff_hot. At ff_hot VDD is the rating
 itself, so with EN low VBG and the tail node are held 20 to 60 mV above ground, which keeps every
 pair of the core and buffer that runs from VDD to ground below the rating through enable.
 

@@ -1,7 +1,7 @@
 # Core overstressed at the top codes
 
 The stress row is judged on the top bench, which runs at mid-band (code 4, VTUNE 0.9 V), and there
-the core keeps 0.029 V of margin at ff_hot. The tank's swing is not the same over the band, though.
+the core keeps about 0.03 V of margin at ff_hot. The tank's swing is not the same over the band, though.
 At code 0 with VTUNE 0.2 V the tank impedance and C1 / (C1 + C2) are both at their highest, and the
 gates swing 2.6 to 3 times as far as at code 7. A scratch copy of the top bench with B2 low and
 VTUNE at 0.2 V (commit 74a74d7, folders build/scratch/topc0) gave these least margins:
