@@ -51,7 +51,7 @@ Ckickn kickn xdut.gn {kick_cap}
 set wr_singlescale
 set wr_vecnames
 save v(en) v(ready) v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(ip) v(in) v(qp) v(qn) i(vdd)
-save v(latch) v(vdd) v(xdut.sp) v(xdut.sn) v(vtune) v(b0) v(b1) v(b2) v(xdut.xbuf.tail)
+save v(vdd) v(xdut.sp) v(xdut.sn) v(vtune) v(b0) v(b1) v(b2) v(xdut.xbuf.tail)
 save v(xdut.xbank.ap0) v(xdut.xbank.an0) v(xdut.xbank.ap1) v(xdut.xbank.an1)
 save v(xdut.xbank.ap2) v(xdut.xbank.an2)
 

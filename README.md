@@ -1,8 +1,8 @@
 # Sinvio
 
 Sinvio is a 2.4 GHz VCO macro in SKY130 for the duty-cycled radio of a wearable ECG patch. It covers
-2.36 to 2.50 GHz at its three sign-off corners and reaches full amplitude within 0.5 us of EN, so the radio can sleep
-between packets. The core is a balanced Colpitts pair on nfet_01v8 with an added inductance Le in each
+2.36 to 2.50 GHz at its three sign-off corners and reaches full amplitude within 0.5 us of EN, so the
+radio can sleep between packets. The core is a balanced Colpitts pair on nfet_01v8 with an added inductance Le in each
 source path, tuned by MOS varactors and a 3-bit MIM bank. A common-source buffer drives a CML
 divide-by-2 that gives quadrature, and a peak detector with a StrongARM comparator raises READY once the
 carrier at the divider input is large enough.

@@ -157,7 +157,7 @@ and runs the tune and rneg benches at the three corners. Every row of both bench
 each Lb end and with 20 fF at each Le end, and the next values swept, 4 fF and 30 fF, took the
 highest frequency at ss_cold to 2.4954 and 2.4939 GHz (sweep on commit 74a74d7, folders
 `build/signoff/coils_lb_cap` and `build/signoff/coils_le_cap`). The gate end costs about 0.2% of
-frequency a femtofarad, the source end about a tenth of that, and the band's 0.7% margin at ss_cold
+frequency a femtofarad, the source end about a seventh of that, and the band's 0.7% margin at ss_cold
 sets both figures. A bought 22 nH part carries far more than 3 fF of its own, so the band margin,
 not the coil, limits which coils the macro can use. This stays open in `signoff/pending`.
 
