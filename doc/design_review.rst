@@ -222,8 +222,9 @@ that covers it. No limit of the specification was eased.
        switch is now slower, and VBG and the tail node are held 20 to 60 mV above ground with EN low
        (doc/failure_enable_edge_stress.md), which gives 0.030 V at ff_hot. The bench judges code 4
        only. At code 0 with VTUNE 0.2 V the core's gate to drain reaches 2.51 V at ff_hot
-       (doc/failure_top_code_stress.md), which needs an amplitude loop or a tail current set by the
-       code. That case stays open in signoff/pending.
+       (doc/failure_top_code_stress.md), which needs an amplitude loop; a schematic study found
+       that a tail current set by the code leaves no window (doc/amplitude_control_study.md). That
+       case stays open in signoff/pending.
      - stress_margin (own row, top bench), tests/test_stress.py
    * - R23
      - The top bench's TRRANDOM noise currents put out nothing, so start-up grew from round-off.

@@ -45,8 +45,8 @@ the tune bench on commit 5032103 (`make crossings CROSSING_BENCHES=tune`, folder
 detector and tail (folders `build/xrp/crossings_ready` and `build/xrp/crossings_pdown`). Since the
 tune run the tail has changed only in what it does with EN low and the peak detector only in the
 length of its follower switch, and the ready bench at the crossings read the same trips on 74a74d7
-as on 8877b3d. Every run simulates the extracted
-core, tail and varactor and the other blocks from their schematics.
+as on 8877b3d. Every run simulates the extracted core, tail and varactor and the other blocks from
+their schematics.
 
 | Row | Unit | Limit | ss_cold_high | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high |
 |---|---|---|---|---|---|---|
@@ -70,6 +70,6 @@ running in class C, lifts the sources' mean level with it, from 1.04 V to 1.23 V
 gate then stands at most 0.37 V above its diffusion at VTUNE 1.6 V, below the slow, cold threshold,
 so each band loses its low end (code 1 reaches down to 2.440 GHz against 2.408 GHz at ss_cold).
 These levels come from a scratch copy of the tune bench that saves the gate and source nodes, run at
-ss_cold and ss_cold_high on the same commit. This is open in `signoff/pending`. le_benefit, our own row, misses
-at the two fast and hot crossings as it does at ff_hot. The power-down current is set by the bank's
-weak divider and the pull-up that holds VBG and the tail node above ground.
+ss_cold and ss_cold_high on the same commit. This is open in `signoff/pending`. le_benefit, our own
+row, misses at the two fast and hot crossings as it does at ff_hot. The power-down current is set by
+the bank's weak divider and the pull-up that holds VBG and the tail node above ground.
