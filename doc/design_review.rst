@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. A second reading of the plan and the specification later added two cases
-(S1 and S2). Each finding below was worked as a concrete failing case, and each has a test or run
-that covers it. No limit of the specification was eased.
+(S1 and S2). Each finding below was worked as a concrete failing case, and each names the test or run
+that covers it, or says that none does. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +236,9 @@ that covers it. No limit of the specification was eased.
        at tt and 44 ns at ss_cold. The tune bench starts from the biased operating point with a
        0.5 fC differential kick.
      - startup_time from the step at turn-on
+   * - R24
+     - With EN high through the supply ramp READY rose without a carrier, and EN back after 100 ns
+       low overstressed the on bank switch.
+     - moderate
+     - Stated in the datasheet as conditions on EN.
+     - no bench judges it, and the runs that found it are not kept

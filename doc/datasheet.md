@@ -46,6 +46,11 @@ into a long pull-down, so that no device of the core or buffer sits at the full 
 terminal pair. The reference diode's foot switch is open, and CLK is stopped in one kit AND cell
 ahead of every flop. The bank's weak divider (1.6 uA) is the largest power-down current.
 
+EN must be held low while VDD ramps up. The sequence and READY are reset only while EN is low, so with
+EN high at power-up READY can come up high with no carrier. EN should also stay low long enough for the
+core's sources to discharge, because a return after only 100 ns overstresses a bank switch (see Device
+stress).
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -135,6 +140,11 @@ No junction is forward biased by more than 2 mV while the tank runs. The least m
 run is 0.303 V at ss_cold, 0.199 V at tt and 0.030 V at ff_hot. At ff_hot VDD is the rating
 itself, so with EN low VBG and the tail node are held 20 to 60 mV above ground, which keeps every
 pair of the core and buffer that runs from VDD to ground below the rating through enable.
+
+These margins hold for a start out of a settled power-down. A return after EN has been low for only
+100 ns fails the rating on the on bank switch at mid-band, at tt, ss_cold and ff_hot. The core's
+sources have not discharged when EN returns, and the step reaches the switch through its capacitor.
+The shortest off time that keeps the rating has not been found.
 
 The table holds at mid-band only. At code 0 with VTUNE 0.2 V, where the tank impedance is highest,
 the gates swing 2.6 to 3 times as far as at code 7, and the core's gate to drain reaches 2.07 V at tt
