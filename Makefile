@@ -95,13 +95,16 @@ clean:
 # CROSSINGS
 # Each block's shortest bench, run once outside CI at every crossing corner with the sampled rows
 # left out. The table for doc/crossings.md is written to build/signoff/crossings.md.
-CROSSINGS ?= ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
+# The tune bench also runs at TUNE_CROSSINGS, the remaining supply and temperature crossings.
+CROSSINGS ?= ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high,tt_cold_high
+TUNE_CROSSINGS ?= tt_cold_low,tt_hot_low,tt_hot_high,ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high
 CROSSING_BENCHES ?= rneg tune pdown ready divider ctrl
 CROSSING_JOBS ?= 4
 CROSSING_OUT ?= build/signoff/crossings
 crossings: build
 	status=0; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim -j $(CROSSING_JOBS) flow/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	  corners=$(CROSSINGS); [ $$bench != tune ] || corners=$(CROSSINGS),$(TUNE_CROSSINGS); \
+	  signoff sim -j $(CROSSING_JOBS) flow/crossings.toml $$bench --corner $$corners --samples 0 \
 	    --out $(CROSSING_OUT)_$$bench || status=1; \
 	done; \
 	$(PYTHON) flow/crossings_table.py $(CROSSING_BENCHES:%=$(CROSSING_OUT)_%) >$(CROSSING_OUT).md || status=1; \

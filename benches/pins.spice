@@ -1,13 +1,13 @@
 * Bench sources and loads for the macro pins
 
 * IREF
-* 10 uA from a kit PMOS mirror on its own 1.8 V rail, 1 MOhm and 1 pF at the pin
+* 10 uA from a kit PMOS mirror on its own 1.8 V rail and 1 pF at the pin, with no shunt that takes
+* part of the current
 .subckt bench_iref IREF VSS
 VRAIL rail VSS 1.8
 IREFIDEAL pbias VSS 10u
 XPD pbias pbias rail rail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPM IREF pbias rail rail sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RPIN IREF VSS 1meg
 CPIN IREF VSS 1p
 .ends bench_iref
 
