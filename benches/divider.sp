@@ -20,7 +20,7 @@ XIREF iref 0 bench_iref
 XENA ena 0 bench_static start={vdd} level={vdd}
 XFC fc 0 bench_static level=0
 Rcore vdd tail 500
-Xtail iref ena fc tail vbg vcmd vdd 0 sinvio_tail
+Xtail iref ena fc tail vbg vcmd vvar vdd 0 sinvio_tail
 
 * CARRIER
 * The sources sit on VBG like the core's gate nodes, with 100 Ohm and the gate node's 80 fF.

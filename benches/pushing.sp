@@ -14,12 +14,12 @@ VFC fcset 0 PWL(0 0 1n 0 2n {vdd+supply_step} 41n {vdd+supply_step} 42n 0)
 RFC fcset fc 1k
 
 * CORE AT CODE 4
-XTAIL iref ena fc tail vbg vcmd vdd 0 sinvio_tail
+XTAIL iref ena fc tail vbg vcmd vvar vdd 0 sinvio_tail
 XCORE gp gn sp sn vdd 0 sinvio_core
 XWELL sp sn vdd sinvio_core_wells
 XLB gp gn vbg sinvio_gate_coils
 XLE sp sn tail sinvio_source_coils
-XVAR sp sn vtune 0 sinvio_varactor
+XVAR sp sn vtune vvar 0 sinvio_varactor
 XBANK sp sn vdd 0 0 ena vdd 0 sinvio_bank
 XBUF gp gn dp dn ena vcmd vdd 0 sinvio_buffer
 XDIV dp dn ip in qp qn ena vdd 0 sinvio_divider

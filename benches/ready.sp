@@ -29,7 +29,7 @@ XENA ena 0 bench_static level={vdd} delay={ten}
 Vfc fcset 0 PWL(0 0 {ten} 0 {ten+1n} {vdd} 42n {vdd} 43n 0)
 Rfc fcset fc 1k
 Rcore vdd tail 500          $ stands in for the core's 2.5 mA
-Xtail iref ena fc tail vbg vcmd vdd 0 sinvio_tail
+Xtail iref ena fc tail vbg vcmd vvar vdd 0 sinvio_tail
 
 * CARRIER
 * The sources sit on VBG like the core's gate nodes, with 100 Ohm and the gate node's 80 fF.

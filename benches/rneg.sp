@@ -28,11 +28,11 @@ VB1 b1 0 {b1*vdd}
 VB0 b0 0 {b0*vdd}
 
 * CORE WITH LE
-XTAILA irefa ena fc taila vbga vcmda vdd 0 sinvio_tail
+XTAILA irefa ena fc taila vbga vcmda vvara vdd 0 sinvio_tail
 XCOREA gpa gna spa sna vdd 0 sinvio_core
 XWELLA spa sna vdd sinvio_core_wells
 XLEA spa sna taila sinvio_source_coils
-XVARA spa sna vtunea 0 sinvio_varactor
+XVARA spa sna vtunea vvara 0 sinvio_varactor
 XBANKA spa sna b2 b1 b0 ena vdd 0 sinvio_bank
 XBUFA gpa gna dpa dna ena vcmda vdd 0 sinvio_buffer
 XDIVA dpa dna ipa ina qpa qna ena vdd 0 sinvio_divider
@@ -46,12 +46,12 @@ IACAN 0 gna DC 0 AC {mode_sign}
 
 * CORE WITHOUT LE
 * each source returns to the tail through a feed that is open at RF
-XTAILC irefc ena fc tailc vbgc vcmdc vdd 0 sinvio_tail
+XTAILC irefc ena fc tailc vbgc vcmdc vvarc vdd 0 sinvio_tail
 XCOREC gpc gnc spc snc vdd 0 sinvio_core
 XWELLC spc snc vdd sinvio_core_wells
 LFSP spc tailc 1
 LFSN snc tailc 1
-XVARC spc snc vtunec 0 sinvio_varactor
+XVARC spc snc vtunec vvarc 0 sinvio_varactor
 XBANKC spc snc b2 b1 b0 ena vdd 0 sinvio_bank
 XBUFC gpc gnc dpc dnc ena vcmdc vdd 0 sinvio_buffer
 XDIVC dpc dnc ipc inc qpc qnc ena vdd 0 sinvio_divider
@@ -64,14 +64,14 @@ IACCN 0 gnc DC 0 AC {mode_sign}
 
 * CORE WITH ITS PAIR OFF
 * The passives' own loss at their running bias. The sources sit at copy A's source DC and carry the
-* tail current through Le from a bench feed, so the varactor (gate on the source) and Le keep their
-* operating point, and the gates sit at the same DC, so the pair is off at Vgs = 0. The buffer input
-* keeps VBG behind a DC block. The copied DC reaches the core only through feeds open at RF.
-XTAILP irefp ena fc tailp vbgp vcmdp vdd 0 sinvio_tail
+* tail current through Le from a bench feed, so Le and the bank keep their operating point, and the
+* gates sit at the same DC, so the pair is off at Vgs = 0. The varactor takes VVAR from its own tail.
+* The buffer input keeps VBG behind a DC block. The copied DC reaches the core only through feeds open at RF.
+XTAILP irefp ena fc tailp vbgp vcmdp vvarp vdd 0 sinvio_tail
 XCOREP gpp gnp spp snp vdd 0 sinvio_core
 XWELLP spp snp vdd sinvio_core_wells
 XLEP spp snp tailp sinvio_source_coils
-XVARP spp snp vtunep 0 sinvio_varactor
+XVARP spp snp vtunep vvarp 0 sinvio_varactor
 XBANKP spp snp b2 b1 b0 ena vdd 0 sinvio_bank
 XBUFP bpp bnp dpp dnp ena vcmdp vdd 0 sinvio_buffer
 XDIVP dpp dnp ipp inp qpp qnp ena vdd 0 sinvio_divider
@@ -92,7 +92,7 @@ IACPN 0 gnp DC 0 AC {mode_sign}
 
 * GATE COIL BRANCH
 * Lb to the common node, the damping resistor and the decoupled VBG of a live tail
-XTAILB irefb ena fc tailb vbgb vcmdb vdd 0 sinvio_tail
+XTAILB irefb ena fc tailb vbgb vcmdb vvarb vdd 0 sinvio_tail
 RTAILB tailb 0 500
 XLBB gpb gnb vbgb sinvio_gate_coils
 IACBP 0 gpb DC 0 AC 1

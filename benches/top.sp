@@ -53,7 +53,7 @@ set wr_vecnames
 save v(en) v(ready) v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn) v(ip) v(in) v(qp) v(qn) i(vdd)
 save v(vdd) v(xdut.sp) v(xdut.sn) v(vtune) v(b0) v(b1) v(b2) v(xdut.xbuf.tail)
 save v(xdut.xbank.ap0) v(xdut.xbank.an0) v(xdut.xbank.ap1) v(xdut.xbank.an1)
-save v(xdut.xbank.ap2) v(xdut.xbank.an2)
+save v(xdut.xbank.ap2) v(xdut.xbank.an2) v(xdut.xvar.varp) v(xdut.xvar.varn)
 
 * READY-ONLY RUNS
 * Such a run halts once READY is high and then runs 50 ns more, from which the post takes the final
@@ -74,7 +74,8 @@ end
 * time, past the end of a READY-only run.
 wrdata stress.txt v(en) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn) v(xdut.dp) v(xdut.dn)
 + v(vtune) v(b0) v(b1) v(b2) v(xdut.xbuf.tail) v(xdut.xbank.ap0) v(xdut.xbank.an0)
-+ v(xdut.xbank.ap1) v(xdut.xbank.an1) v(xdut.xbank.ap2) v(xdut.xbank.an2)
++ v(xdut.xbank.ap1) v(xdut.xbank.an1) v(xdut.xbank.ap2) v(xdut.xbank.an2) v(xdut.xvar.varp)
++ v(xdut.xvar.varn)
 
 let vgate = v(xdut.gp) - v(xdut.gn)
 let vgatecm = (v(xdut.gp) + v(xdut.gn)) / 2

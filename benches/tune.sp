@@ -17,12 +17,12 @@ XB1 b1 0 bench_static start={b1*vdd} level={b1*vdd}
 XB0 b0 0 bench_static start={b0*vdd} level={b0*vdd}
 
 * OSCILLATOR, BUFFER AND DIVIDER
-XTAIL iref ena fc tail vbg vcmd vdd 0 sinvio_tail
+XTAIL iref ena fc tail vbg vcmd vvar vdd 0 sinvio_tail
 XCORE gp gn sp sn vdd 0 sinvio_core
 XWELL sp sn vdd sinvio_core_wells
 XLB gp gn vbg sinvio_gate_coils
 XLE sp sn tail sinvio_source_coils
-XVAR sp sn vtune 0 sinvio_varactor
+XVAR sp sn vtune vvar 0 sinvio_varactor
 XBANK sp sn b2 b1 b0 ena vdd 0 sinvio_bank
 XBUF gp gn dp dn ena vcmd vdd 0 sinvio_buffer
 XDIV dp dn ip in qp qn ena vdd 0 sinvio_divider

@@ -13,7 +13,7 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=B0}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=ENA}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=CF model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=CF model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 T {fixed C2, sets the band centre} -180 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 -330 0 0 {name=lf1 lab=SP}
 C {lab_pin.sym} -200 -270 0 0 {name=lf2 lab=SN}

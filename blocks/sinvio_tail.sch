@@ -10,8 +10,9 @@ C {iopin.sym} -600 -320 0 0 {name=p3 lab=FC}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=TAIL}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=VBG}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=VCMD}
-C {iopin.sym} -600 -160 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -600 -120 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -600 -160 0 0 {name=p7 lab=VVAR}
+C {iopin.sym} -600 -120 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -600 -80 0 0 {name=p9 lab=VSS}
 T {INVERTERS} -200 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 0 0 0 {name=MPI W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -153,7 +154,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=lMNTg lab=NT}
 C {lab_pin.sym} 1220 430 0 0 {name=lMNTs lab=VSS}
 C {lab_pin.sym} 1220 400 0 0 {name=lMNTb lab=VSS}
 T {one MT finger} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MT W=256 L=0.3 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MT W=224 L=0.3 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -161,8 +162,8 @@ C {lab_pin.sym} 1520 370 0 0 {name=lMTd lab=TM}
 C {lab_pin.sym} 1480 400 0 0 {name=lMTg lab=NT}
 C {lab_pin.sym} 1520 430 0 0 {name=lMTs lab=VSS}
 C {lab_pin.sym} 1520 400 0 0 {name=lMTb lab=VSS}
-T {Eight 32 um fingers, eight times MNT, give 1.5 mA for the ratio at ss_cold. The core current is changed by the finger count, here and in the layout script. L is kept off the 0.25 um model bin edge, where MT and MNT fell into different bins.} 1540 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MK W=256 L=0.15 nf=8 mult=1
+T {Seven 32 um fingers, seven times MNT, give 1.3 mA for the ratio at ss_cold. The core current is changed by the finger count, here and in the layout script. L is kept off the 0.25 um model bin edge, where MT and MNT fell into different bins.} 1540 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MK W=224 L=0.15 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -212,7 +213,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2100 400 0 0 {name=RV1 L=11 model=res_high
 C {lab_pin.sym} 2100 370 0 0 {name=lRV1a lab=VS}
 C {lab_pin.sym} 2100 430 0 0 {name=lRV1b lab=VSS}
 C {lab_pin.sym} 2080 400 0 0 {name=lRV1c lab=VSS}
-T {two units, VBG near 1.2 V at tt, so the sources sit near 0.5 V below the varactor step} 2140 380 0 0 0.2 0.2 {}
+T {two units, VBG near 1.25 V at tt, which rests the sources near 0.57 V} 2140 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2300 400 0 0 {name=RV2 L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 370 0 0 {name=lRV2a lab=VS}
 C {lab_pin.sym} 2300 430 0 0 {name=lRV2b lab=VSS}
@@ -294,6 +295,25 @@ C {lab_pin.sym} 3880 200 0 0 {name=lMNCg lab=VCMD}
 C {lab_pin.sym} 3920 230 0 0 {name=lMNCs lab=VSS}
 C {lab_pin.sym} 3920 200 0 0 {name=lMNCb lab=VSS}
 T {buffer tail reference} 3940 140 0 0 0.2 0.2 {}
+T {VARACTOR BIAS} 4200 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=MP5 W=32 L=0.4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 30 0 0 {name=lMP5d lab=VVAR}
+C {lab_pin.sym} 4180 0 0 0 {name=lMP5g lab=PB}
+C {lab_pin.sym} 4220 -30 0 0 {name=lMP5s lab=VDD}
+C {lab_pin.sym} 4220 0 0 0 {name=lMP5b lab=VDD}
+T {45 uA from one mirror finger} 4240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 250 0 0 {name=MVV W=80 L=0.5 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 220 0 0 {name=lMVVd lab=VVAR}
+C {lab_pin.sym} 4180 250 0 0 {name=lMVVg lab=VVAR}
+C {lab_pin.sym} 4220 280 0 0 {name=lMVVs lab=VSS}
+C {lab_pin.sym} 4220 250 0 0 {name=lMVVb lab=VSS}
+T {Wide low-threshold diode, VVAR near 0.5 V. A resistor here followed the mirror's channel-length modulation with the supply and pushed the carrier. The diode's low resistance also lets the varactor diffusions settle quickly after the start.} 4240 330 0 0 0.2 0.2 {}
 T {POWER-DOWN} -200 800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MDNT W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

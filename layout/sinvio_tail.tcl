@@ -1,4 +1,4 @@
-set units 8                  ;# MT and MK fingers, 1.5 mA at tt
+set units 7                  ;# MT and MK fingers, 1.3 mA at tt
 set nfinger 32               ;# MT, MK, MNT, MKR and dummy finger width
 set pfinger 32               ;# PMOS mirror finger width, 45 uA each
 set mp3_width 36             ;# MP3, 50 uA for the 5 um VCMD diode
@@ -57,7 +57,8 @@ proc instance_box {name} {
 # source and drain to terminals. Returns the right edge.
 proc mos {name type w l nf x y drain gate source} {
     box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf \
+    set device [expr {$type eq "lvt" ? "nfet_01v8_lvt" : "${type}_01v8"}]
+    magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf $nf \
         guard 0 topc 1 botc 1 full_metal 1
     lassign [instance_box $name] x1 y1 x2 y2
     move s [um [expr {($y2 - $y1) / 2.0}]]
@@ -117,7 +118,7 @@ proc tap {type net x1 x2 y} {
 }
 
 # Draw the channel above a row: one metal2 track per net, risers ending on them.
-set trunk_order {VSS VDD TAIL VBG VCMD IREF ENA FC ENAB FCB PB NT VCASC TM TMR NG NGA VS VSF RFB FCD FOOT1 FOOT2 VCLAMP VBGU1 VBGU2 VOFF}
+set trunk_order {VSS VDD TAIL VBG VCMD VVAR IREF ENA FC ENAB FCB PB NT VCASC TM TMR NG NGA VS VSF RFB FCD FOOT1 FOOT2 VCLAMP VBGU1 VBGU2 VOFF}
 set trunk_x0 -2.0
 proc trunk_x {net} { return [expr {$::trunk_x0 - 0.8 * [lsearch $::trunk_order $net]}] }
 set spans [dict create]
@@ -231,6 +232,7 @@ set top [row [list \
     {mnclamp nfet 1 0.5 1 VDD FC VCLAMP} \
     {mclampd nfet 1 0.15 1 VCLAMP VCLAMP VSS} \
     {mclamp nfet 4 0.15 1 VDD VCLAMP TAIL} \
+    {mvv lvt 20 0.5 4 VVAR VVAR VSS} \
 ] $top n]
 
 # PMOS
@@ -240,6 +242,7 @@ set top [row [list \
     [list mp4 pfet $pfinger 0.4 2 VCASC PB VDD] \
     [list mp2 pfet $pfinger 0.4 2 VBG PB VDD] \
     [list mp3 pfet $mp3_width 0.4 1 VCMD PB VDD] \
+    [list mp5 pfet $pfinger 0.4 1 VVAR PB VDD] \
     [list mpfc pfet $pfinger 0.4 4 FCD PB VDD] \
     {mpfs pfet 8 0.15 1 VBG FCB FCD} \
     {mpu pfet 1 0.15 1 PB ENA VDD} \
@@ -303,7 +306,7 @@ foreach {name side top bottom} {ck 19 PB ENAB cd 22 VBG VSS} {
 set top [channel [expr {max($base + 26.0, $dy1 + 2.0)}] $x]
 
 # TRUNKS AND PORTS
-set ports {IREF ENA FC TAIL VBG VCMD VDD VSS}
+set ports {IREF ENA FC TAIL VBG VCMD VVAR VDD VSS}
 dict for {net ys} $spans {
     set xt [trunk_x $net]
     set y1 [tcl::mathfunc::min {*}$ys]

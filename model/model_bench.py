@@ -21,8 +21,11 @@ PARALLEL_RUNS = 2
 # more than a volt in the running oscillator.
 GATE_SWEEP = (-2.0, 4.4, 0.1)
 SOURCE_SWEEP = (-1.0, 2.6, 0.1)
-VARACTOR_SWEEP = (-1.0, 2.6, 0.05)
 BUFFER_SWEEP = (-6.0, 6.0, 0.1)
+
+# The diffusions sit near VVAR, about 0.5 V, and swing with the sources through the MIMs. The
+# sweep stops short of -0.5 V, where their junctions to the substrate begin to conduct.
+VARACTOR_SWEEP = (-0.4, 2.0, 0.025)
 
 
 class BenchError(RuntimeError):
@@ -111,22 +114,29 @@ def core_deck(root):
 
 
 def varactor_deck(root):
-    lines = preamble("Sinvio model: varactor C-V at the tuning voltage", root)
+    # The MIMs block the sources' DC, so the diffusion level is swept through VVAR. Each row
+    # gives the branch admittance at SP and the diffusion's swing over the source's.
+    lines = preamble("Sinvio model: varactor branch at the tuning voltage over the diffusion level",
+                     root)
     lines += [
         "VSP sp 0 DC 0.5 AC 1",
         "VSN sn 0 DC 0.5 AC 1 180",
         f"VVT vtune 0 DC {MID_VTUNE}",
-        "XVAR sp sn vtune 0 sinvio_varactor",
+        "VVV vvar 0 DC 0.5",
+        "XVAR sp sn vtune vvar 0 sinvio_varactor",
     ]
     point = [
-        "alter vsp dc = $&vs",
-        "alter vsn dc = $&vs",
+        "alter vvv dc = $&vd",
+        "op",
+        "let level = v(xvar.varp)",
+        'set level = "$&level"',
         f"ac lin 1 {REFERENCE_HZ} {REFERENCE_HZ}",
         "let y = -i(vsp)",
-        *echo_row("varactor", ["$&vs"], ["y"]),
+        "let ratio = v(xvar.varp) / v(sp)",
+        *echo_row("varactor", ["$level"], ["y", "ratio"]),
         "destroy all",
     ]
-    return lines + control(sweep("vs", VARACTOR_SWEEP, point))
+    return lines + control(sweep("vd", VARACTOR_SWEEP, point))
 
 
 def network_deck(root, source_level):
@@ -145,13 +155,13 @@ def network_deck(root, source_level):
         f"VB1 b1 0 {b1}",
         f"VB0 b0 0 {b0}",
         "XIREFG irefg 0 bench_iref",
-        "XTAILG irefg ena fc tailg vbgg vcmdg vdd 0 sinvio_tail",
+        "XTAILG irefg ena fc tailg vbgg vcmdg vvarg vdd 0 sinvio_tail",
         "RTAILG tailg 0 500",
         "XLB gp gn vbgg sinvio_gate_coils",
         "IGP 0 gp DC 0 AC 1",
         "IGN 0 gn DC 0 AC {mode_sign}",
         "XIREFS irefs 0 bench_iref",
-        "XTAILS irefs ena fc tail vbgs vcmds vdd 0 sinvio_tail",
+        "XTAILS irefs ena fc tail vbgs vcmds vvars vdd 0 sinvio_tail",
         "XLE sp sn tail sinvio_source_coils",
         "XWELL sp sn vdd sinvio_core_wells",
         f"VFEED feed 0 {source_level:.6f}",
@@ -187,7 +197,7 @@ def buffer_deck(root):
         "XIREF iref 0 bench_iref",
         "VENA ena 0 {vdd}",
         "VFC fc 0 0",
-        "XTAIL iref ena fc tail vbg vcmd vdd 0 sinvio_tail",
+        "XTAIL iref ena fc tail vbg vcmd vvar vdd 0 sinvio_tail",
         "RTAIL tail 0 500",
         "VGP gp vbg DC 0 AC 0.5",
         "VGN gn vbg DC 0 AC 0.5 180",
@@ -225,11 +235,11 @@ def bias_deck(root):
         f"VB2 b2 0 {b2}",
         f"VB1 b1 0 {b1}",
         f"VB0 b0 0 {b0}",
-        "XTAIL iref ena fc tail vbg vcmd vdd 0 sinvio_tail",
+        "XTAIL iref ena fc tail vbg vcmd vvar vdd 0 sinvio_tail",
         "XCORE gp gn sp sn vdd 0 sinvio_core",
         "XWELL sp sn vdd sinvio_core_wells",
         "XLE sp sn tail sinvio_source_coils",
-        "XVAR sp sn vtune 0 sinvio_varactor",
+        "XVAR sp sn vtune vvar 0 sinvio_varactor",
         "XBANK sp sn b2 b1 b0 ena vdd 0 sinvio_bank",
         "XBUF gp gn dp dn ena vcmd vdd 0 sinvio_buffer",
         "XDIV dp dn ip in qp qn ena vdd 0 sinvio_divider",
@@ -242,11 +252,12 @@ def bias_deck(root):
     ]
     body = [
         "op",
-        "let row = vector(4)",
+        "let row = vector(5)",
         "let row[0] = v(vbg)",
         "let row[1] = v(sp)",
         "let row[2] = v(sn)",
         "let row[3] = i(l.xle.lep) + i(l.xle.len)",
+        "let row[4] = v(vvar)",
         "echo bias $&row",
         f"noise v(gp,gn) iacp lin {count} {start} {stop}",
         "setplot noise1",
@@ -278,12 +289,12 @@ def carrier_deck(root):
         f"XB2 b2 0 bench_static start={b2} level={b2}",
         f"XB1 b1 0 bench_static start={b1} level={b1}",
         f"XB0 b0 0 bench_static start={b0} level={b0}",
-        "XTAIL iref ena fc tail vbg vcmd vdd 0 sinvio_tail",
+        "XTAIL iref ena fc tail vbg vcmd vvar vdd 0 sinvio_tail",
         "XCORE gp gn sp sn vdd 0 sinvio_core",
         "XWELL sp sn vdd sinvio_core_wells",
         "XLB gp gn vbg sinvio_gate_coils",
         "XLE sp sn tail sinvio_source_coils",
-        "XVAR sp sn vtune 0 sinvio_varactor",
+        "XVAR sp sn vtune vvar 0 sinvio_varactor",
         "XBANK sp sn b2 b1 b0 ena vdd 0 sinvio_bank",
         "XBUF gp gn dp dn ena vcmd vdd 0 sinvio_buffer",
         "XDIV dp dn ip in qp qn ena vdd 0 sinvio_divider",
@@ -387,6 +398,13 @@ def read_curve(text, label, limits):
     return model.Curve(table[:, 0], admittance_columns(table, 1)[:, 0], 2 * math.pi * REFERENCE_HZ)
 
 
+def read_varactor(text):
+    table = rows(text, "varactor", 5, points(VARACTOR_SWEEP))
+    admittance, ratio = admittance_columns(table, 1).T
+    return model.VaractorBranch.from_measurement(table[:, 0], admittance, ratio,
+                                                 2 * math.pi * REFERENCE_HZ)
+
+
 def read_network(folder):
     modes = {mode: read_wrdata(os.path.join(folder, f"network_{mode}.txt")) for mode in ("dm", "cm")}
     frequency = modes["dm"]["frequency"]
@@ -400,12 +418,13 @@ def read_network(folder):
 
 
 def read_bias(text):
-    gate_bias, source_p, source_n, tail_current = rows(text, "bias", 4, 1)[0]
+    gate_bias, source_p, source_n, tail_current, varactor_level = rows(text, "bias", 5, 1)[0]
     gate = rows(text, "gate", 4, NOISE_SWEEP[2])
     return {
         "gate_bias": gate_bias,
         "source_bias": (source_p + source_n) / 2,
         "side_current": tail_current / 2,
+        "varactor_level": varactor_level,
         "noise_hz": gate[:, 0],
         "noise_v": gate[:, 1],
         "gate_impedance": gate[:, 2] + 1j * gate[:, 3],
@@ -416,12 +435,13 @@ def read_blocks(folder, logs):
     bias = read_bias(logs["bias"])
     blocks = model.Blocks(
         core=read_core(logs["core"]),
-        varactor=read_curve(logs["varactor"], "varactor", VARACTOR_SWEEP),
+        varactor=read_varactor(logs["varactor"]),
         buffer=read_curve(logs["buffer"], "buffer", BUFFER_SWEEP),
         network=read_network(folder),
         gate_bias=bias["gate_bias"],
         side_current=bias["side_current"],
         rest_source=bias["source_bias"],
+        varactor_level=bias["varactor_level"],
     )
     return blocks, bias
 
@@ -453,11 +473,12 @@ def describe(blocks, tank, balance):
     rest = model.half_circuit(blocks, 0.0, 0j, rest_level)
     running = model.half_circuit(blocks, balance.gate_amplitude, running_swing, running_level)
     bank = blocks.bank.imag / omega
+    diffusion = blocks.varactor_level
     parts = {
         "C1": (rest.c1.real, running.c1.real),
         "C2": (rest.c2.real, running.c2.real),
-        "varactor": (blocks.varactor.average(rest_level, 0.0).imag / omega,
-                     blocks.varactor.average(running_level, abs(running_swing)).imag / omega),
+        "varactor": (blocks.varactor.average(diffusion, 0.0).imag / omega,
+                     blocks.varactor.average(diffusion, abs(running_swing)).imag / omega),
         "bank": (bank, bank),
         "gate node": (rest.c_gate.real, running.c_gate.real),
         "buffer": (blocks.buffer.average(0.0, 0.0).imag / omega,
@@ -468,6 +489,9 @@ def describe(blocks, tank, balance):
 
     print(f"gate bias {blocks.gate_bias:.4f} V, tail share {blocks.side_current * 1e3:.4f} mA")
     print(f"source level {rest_level:.4f} V at rest, {running_level:.4f} V running")
+    print(f"diffusion level {diffusion:.4f} V, coupling MIM "
+          f"{blocks.varactor.coupling_capacitance * 1e15:.1f} fF, diffusion swing "
+          f"{blocks.varactor.diffusion_swing(diffusion, abs(running_swing)):.4f} V running")
     print("capacitance (fF)   rest  running")
     for name, (resting, swinging) in parts.items():
         print(f"{name:14s} {resting * 1e15:8.1f} {swinging * 1e15:8.1f}")

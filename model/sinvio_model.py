@@ -276,6 +276,102 @@ class CoreGrid:
         return (low + high) / 2
 
 
+# VARACTOR BRANCH
+
+def divider_ratio(coupling, varactor):
+    """Diffusion swing over source swing, Ccouple / (Ccouple + Cvaractor)."""
+    return coupling / (coupling + varactor)
+
+
+class VaractorBranch:
+    """Coupling MIM from the source to the diffusion, and the varactor from the diffusion to VSS.
+
+    The MIM passes no DC, so the diffusion sits at VVAR on average, whatever the source level.
+    Both parts are admittances at omega, the varactor's a Curve against the diffusion voltage.
+    """
+
+    def __init__(self, coupling, varactor, shunt=0j):
+        coupling = complex(coupling)
+        shunt = complex(shunt)
+        if not np.isfinite(coupling) or coupling.imag <= 0:
+            raise ModelError(f"coupling admittance of {coupling:.3g} S is not a capacitor")
+        # a fitted shunt may come out a hair below zero, but not by more than the fit resolves
+        if not np.isfinite(shunt) or shunt.imag < -1e-3 * coupling.imag:
+            raise ModelError(f"shunt admittance of {shunt:.3g} S at the source is not a capacitor")
+        capacitance = varactor.admittance.imag / varactor.omega
+        if np.any(capacitance <= 0):
+            raise ModelError("varactor capacitance must be positive")
+        self.coupling = coupling
+        self.shunt = shunt
+        self.varactor = varactor
+        self.coupling_capacitance = coupling.imag / varactor.omega
+
+        # source voltage against diffusion voltage, up to a constant
+        steps = np.diff(varactor.voltage) * (capacitance[1:] + capacitance[:-1]) / 2
+        charge = np.concatenate([[0.0], np.cumsum(steps)])
+        self.source_voltage = varactor.voltage + charge / self.coupling_capacitance
+
+    @classmethod
+    def from_measurement(cls, voltage, admittance, ratio, omega):
+        """From the admittance at the source and the diffusion's swing over the source's.
+
+        The source sees its own wiring (shunt) beside the MIM, so admittance = shunt + coupling
+        (1 - ratio). Both are linear, so one pair must fit every diffusion level.
+        """
+        voltage = _axis(voltage, "varactor voltage")
+        admittance = _finite(admittance, voltage.shape, "branch admittance")
+        ratio = _finite(ratio, voltage.shape, "diffusion swing ratio")
+        if np.any(np.abs(ratio) <= 0) or np.any(np.abs(ratio) >= 1):
+            raise ModelError("the diffusion must swing less than the source")
+        terms = np.column_stack([np.ones_like(ratio), 1 - ratio])
+        (shunt, coupling), *_ = np.linalg.lstsq(terms, admittance, rcond=None)
+        misfit = np.abs(terms @ np.array([shunt, coupling]) - admittance)
+        if np.max(misfit) > 0.01 * np.max(np.abs(admittance)):
+            raise ModelError("no fixed MIM and source wiring fit the branch at every diffusion level")
+        varactor = coupling * (1 - ratio) / ratio
+        return cls(coupling, Curve(voltage, varactor, omega), shunt)
+
+    def ratio(self, diffusion):
+        return divider_ratio(self.coupling_capacitance, self.varactor.capacitance(diffusion))
+
+    def capacitance(self, diffusion):
+        """Instantaneous capacitance seen from the source, the wiring and series(Ccouple, Cvaractor)."""
+        return (self.shunt.imag / self.varactor.omega
+                + series(self.coupling_capacitance, self.varactor.capacitance(diffusion)))
+
+    def diffusion_swing(self, level, source_amplitude, iterations=50, tolerance=1e-9):
+        """Fundamental amplitude at the diffusion, through the MIM and the averaged varactor."""
+        swing = source_amplitude
+        for _ in range(iterations):
+            averaged = self.varactor.average(level, swing)
+            updated = source_amplitude * abs(divider_ratio(self.coupling, averaged))
+            if abs(updated - swing) <= tolerance:
+                return updated
+            swing = updated
+        raise ModelError("diffusion swing did not settle")
+
+    def average(self, level, source_amplitude):
+        """Fundamental admittance of the branch at the source, the diffusion swinging about level."""
+        swing = self.diffusion_swing(level, source_amplitude)
+        return self.shunt + series(self.coupling, self.varactor.average(level, swing))
+
+    def diffusion(self, level, source_wave, iterations=30, tolerance=1e-12):
+        """Diffusion waveform from source = diffusion + charge / Ccouple, its mean held at level."""
+        source_wave = np.asarray(source_wave, dtype=float)
+        offset = np.interp(level, self.varactor.voltage, self.source_voltage) - np.mean(source_wave)
+        for _ in range(iterations):
+            drive = source_wave + offset
+            if drive.min() < self.source_voltage[0] or drive.max() > self.source_voltage[-1]:
+                raise ModelError(f"the diffusion about {level:.3f} V leaves the simulated "
+                                 f"{self.varactor.voltage[0]:.3f} to {self.varactor.voltage[-1]:.3f} V")
+            diffusion = np.interp(drive, self.source_voltage, self.varactor.voltage)
+            error = np.mean(diffusion) - level
+            if abs(error) < tolerance:
+                return diffusion
+            offset -= error / np.mean(self.ratio(diffusion))
+        raise ModelError("diffusion level did not settle")
+
+
 # TANK
 
 def spice_number(text):
@@ -356,12 +452,13 @@ class Network:
 @dataclass
 class Blocks:
     core: CoreGrid
-    varactor: Curve      # per side against the source voltage, at the tuning voltage
-    buffer: Curve        # at one gate against the differential gate voltage
+    varactor: VaractorBranch     # per side at the tuning voltage
+    buffer: Curve                # at one gate against the differential gate voltage
     network: Network
     gate_bias: float
     side_current: float
-    rest_source: float   # source level at the resting operating point
+    rest_source: float           # source level at the resting operating point
+    varactor_level: float        # diffusion level, VVAR at the resting operating point
 
     @property
     def bank(self):
@@ -422,7 +519,8 @@ def half_circuit(blocks, gate_amplitude, source_phasor, source_bias, core_loss=T
     if not core_loss:
         conductance = np.zeros_like(conductance)
     buffer = blocks.buffer.average(0.0, 2 * gate_amplitude)
-    source = blocks.bank + blocks.varactor.average(source_bias, abs(source_phasor))
+    varactor = blocks.varactor.average(blocks.varactor_level, abs(source_phasor))
+    source = blocks.bank + varactor
     omega = blocks.core.omega
     return HalfCircuit(
         c1=-capacitance[0, 1],
@@ -573,7 +671,8 @@ class HarmonicBalance:
         capacitance = [core.at(table, gate_wave, source_wave).imag / core.omega
                        for table in core.y]
         drain = core.at(core.drain, gate_wave, source_wave)
-        varactor = blocks.varactor.capacitance(source_wave)
+        diffusion = blocks.varactor.diffusion(blocks.varactor_level, source_wave)
+        varactor = blocks.varactor.capacitance(diffusion)
         buffer = blocks.buffer.capacitance(2 * self.wave(differential))
 
         gate_current = (capacitance[0] * gate_slope + capacitance[1] * source_slope

@@ -8,12 +8,12 @@ RATED_V = 1.98       # highest supply, across any terminal pair of a 1.8 V devic
 FORWARD_V = 0.3      # largest forward bias of a junction
 
 # DEVICES
-# Nodes as the top bench saves them, "0" is ground. The varactor's drain and source are one node.
+# Nodes as the top bench saves them, "0" is ground. Each varactor's drain and source are its diffusion node.
 DEVICES = {
     "core M1": {"gate": "xdut.gp", "drain": "vdd", "source": "xdut.sp"},
     "core M2": {"gate": "xdut.gn", "drain": "vdd", "source": "xdut.sn"},
-    "varactor P": {"gate": "vtune", "drain": "xdut.sp", "source": "xdut.sp"},
-    "varactor N": {"gate": "vtune", "drain": "xdut.sn", "source": "xdut.sn"},
+    "varactor P": {"gate": "vtune", "drain": "xdut.xvar.varp", "source": "xdut.xvar.varp"},
+    "varactor N": {"gate": "vtune", "drain": "xdut.xvar.varn", "source": "xdut.xvar.varn"},
     "bank switch 0": {"gate": "b0", "drain": "xdut.xbank.ap0", "source": "xdut.xbank.an0"},
     "bank switch 1": {"gate": "b1", "drain": "xdut.xbank.ap1", "source": "xdut.xbank.an1"},
     "bank switch 2": {"gate": "b2", "drain": "xdut.xbank.ap2", "source": "xdut.xbank.an2"},
@@ -30,8 +30,8 @@ JUNCTIONS = {
     "core M2 p-well to deep n-well": ("xdut.sn", "vdd"),
     "core M1 drain to p-well": ("xdut.sp", "vdd"),
     "core M2 drain to p-well": ("xdut.sn", "vdd"),
-    "varactor P diffusion": ("0", "xdut.sp"),
-    "varactor N diffusion": ("0", "xdut.sn"),
+    "varactor P diffusion": ("0", "xdut.xvar.varp"),
+    "varactor N diffusion": ("0", "xdut.xvar.varn"),
     "bank switch 0 drain": ("0", "xdut.xbank.ap0"),
     "bank switch 0 source": ("0", "xdut.xbank.an0"),
     "bank switch 1 drain": ("0", "xdut.xbank.ap1"),

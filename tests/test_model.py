@@ -244,9 +244,133 @@ def test_core_grid_refuses_a_swing_off_the_table():
         model.CoreGrid(core.gate, core.source, core.drain[:-1], *core.y, OMEGA)
 
 
+# VARACTOR BRANCH
+
+def branch(capacitance, coupling=2e-12, voltage=np.linspace(-0.4, 2.0, 241)):
+    """A lossless branch of a MIM and a varactor whose capacitance is a function of its voltage."""
+    varactor = model.Curve(voltage, 1j * OMEGA * capacitance(voltage), OMEGA)
+    return model.VaractorBranch(1j * OMEGA * coupling, varactor)
+
+
+def constant(value):
+    return lambda voltage: np.full(np.shape(voltage), value)
+
+
+def test_divider_ratio():
+    assert model.divider_ratio(2e-12, 0.5e-12) == pytest.approx(0.8)
+    assert model.divider_ratio(2e-12, 2e-12) == pytest.approx(0.5)
+
+
+def test_branch_from_measurement_splits_mim_and_varactor():
+    voltage = np.linspace(0.0, 1.0, 5)
+    coupling = 1j * OMEGA * 2e-12
+    varactor = 50e-6 + 1j * OMEGA * (100e-15 + 200e-15 * voltage)
+    admittance = model.series(coupling, varactor)
+    ratio = model.divider_ratio(coupling, varactor)
+    found = model.VaractorBranch.from_measurement(voltage, admittance, ratio, OMEGA)
+    assert found.coupling_capacitance == pytest.approx(2e-12, rel=1e-9)
+    assert found.varactor.capacitance(0.5) == pytest.approx(200e-15, rel=1e-9)
+    assert found.varactor.capacitance(1.0) == pytest.approx(300e-15, rel=1e-9)
+    assert found.varactor(0.25).real == pytest.approx(50e-6, rel=1e-9)
+
+
+def test_branch_from_measurement_keeps_the_source_wiring_apart():
+    voltage = np.linspace(0.0, 1.0, 5)
+    coupling = 1j * OMEGA * 2e-12
+    varactor = 1j * OMEGA * (100e-15 + 200e-15 * voltage)
+    wiring = 1j * OMEGA * 3e-15
+    admittance = wiring + model.series(coupling, varactor)
+    ratio = model.divider_ratio(coupling, varactor)
+    found = model.VaractorBranch.from_measurement(voltage, admittance, ratio, OMEGA)
+    assert found.coupling_capacitance == pytest.approx(2e-12, rel=1e-9)
+    assert found.shunt.imag / OMEGA == pytest.approx(3e-15, rel=1e-6)
+    assert found.varactor.capacitance(1.0) == pytest.approx(300e-15, rel=1e-9)
+    assert found.capacitance(np.array([1.0]))[0] == pytest.approx(3e-15 + 2e-12 * 300e-15 / 2.3e-12)
+
+
+@pytest.mark.parametrize("garble", ["swapped", "unit ratio", "varying mim", "nan"])
+def test_branch_from_measurement_refuses_garbled_input(garble):
+    voltage = np.linspace(0.0, 1.0, 5)
+    coupling, varactor = 2e-12, 100e-15 + 200e-15 * voltage
+    admittance = 1j * OMEGA * model.series(coupling, varactor)
+    ratio = model.divider_ratio(coupling, varactor)
+    if garble == "swapped":
+        admittance, ratio = ratio, admittance
+    elif garble == "unit ratio":
+        ratio = np.ones(5)
+    elif garble == "varying mim":
+        coupling = 2e-12 * (1 + 0.2 * voltage)
+        admittance = 1j * OMEGA * model.series(coupling, varactor)
+        ratio = model.divider_ratio(coupling, varactor)
+    else:
+        admittance = admittance.copy()
+        admittance[2] = np.nan
+    with pytest.raises(model.ModelError):
+        model.VaractorBranch.from_measurement(voltage, admittance, ratio, OMEGA)
+
+
+def test_branch_refuses_a_negative_varactor():
+    with pytest.raises(model.ModelError):
+        branch(constant(-100e-15))
+    with pytest.raises(model.ModelError):
+        model.VaractorBranch(-1j * OMEGA * 2e-12, branch(constant(100e-15)).varactor)
+
+
+def test_branch_with_a_constant_varactor_is_two_capacitors_in_series():
+    fixed = branch(constant(500e-15))
+    # 2 pF in series with 500 fF is 400 fF, and the diffusion takes 0.8 of the swing
+    assert fixed.average(0.5, 0.3) == pytest.approx(1j * OMEGA * 400e-15)
+    assert fixed.diffusion_swing(0.5, 0.3) == pytest.approx(0.24)
+    assert fixed.capacitance(np.array([0.1, 1.5])) == pytest.approx([400e-15, 400e-15])
+
+
+def test_diffusion_swing_uses_the_averaged_varactor():
+    # C = C0 + s (v - 0.5)^2 averages to C0 + s a^2 / 4 over a diffusion swing a
+    c0, slope, coupling = 200e-15, 800e-15, 2e-12
+    quadratic = branch(lambda voltage: c0 + slope * (voltage - 0.5) ** 2, coupling)
+    swing = 0.4
+    averaged = c0 + slope * swing ** 2 / 4
+    source = swing * (coupling + averaged) / coupling
+    assert quadratic.diffusion_swing(0.5, source) == pytest.approx(swing, rel=1e-3)
+    expected = 1j * OMEGA * model.series(coupling, averaged)
+    assert quadratic.average(0.5, source) == pytest.approx(expected, rel=1e-3)
+
+
+def test_diffusion_follows_the_source_through_the_divider():
+    source = 1.0 + 0.3 * np.cos(2 * np.pi * np.arange(128) / 128)
+    fixed = branch(constant(500e-15))
+    # the diffusion keeps the VVAR level whatever the source level, and takes 0.8 of the swing
+    assert fixed.diffusion(0.5, source) == pytest.approx(0.5 + 0.8 * (source - 1.0), abs=1e-9)
+
+
+def test_diffusion_conserves_the_branch_charge():
+    def capacitance(voltage):
+        return 100e-15 + 400e-15 / (1 + np.exp((voltage - 0.4) / 0.08))
+
+    step = branch(capacitance)
+    source = 1.0 + 0.35 * np.cos(2 * np.pi * np.arange(128) / 128)
+    diffusion = step.diffusion(0.5, source)
+    assert np.mean(diffusion) == pytest.approx(0.5, abs=1e-9)
+    # source - diffusion - Q(diffusion) / Ccouple stays the same through the cycle
+    fine = np.linspace(-0.4, 2.0, 24001)
+    charge = np.concatenate([[0], np.cumsum(np.diff(fine) * capacitance(fine[1:]))])
+    left = source - diffusion - np.interp(diffusion, fine, charge) / 2e-12
+    assert np.ptp(left) < 1e-4
+    # the swing is smaller where the varactor is large, at the low end
+    assert 0.5 - diffusion.min() < diffusion.max() - 0.5
+
+
+def test_diffusion_refuses_a_swing_off_the_sweep():
+    fixed = branch(constant(500e-15))
+    with pytest.raises(model.ModelError):
+        fixed.diffusion(0.5, 1.0 + 1.5 * np.cos(np.linspace(0, 2 * np.pi, 64)))
+    with pytest.raises(model.ModelError):
+        fixed.average(0.5, 1.5)
+
+
 # HARMONIC BALANCE
 
-def linear_blocks(frequency, gm, c1, c2, le, lb, rb, gate_bias=1.2, source_bias=0.6,
+def linear_blocks(frequency, gm, c1, c2, le, lb, rb, varactor, gate_bias=1.2, source_bias=0.6,
                   current=1e-3):
     omega = 2 * np.pi * frequency
     gate = rb + 1j * omega * lb
@@ -255,12 +379,15 @@ def linear_blocks(frequency, gm, c1, c2, le, lb, rb, gate_bias=1.2, source_bias=
     network = model.Network(frequency, {"dm": gate, "cm": gate}, {"dm": coil, "cm": coil},
                             {"dm": bank, "cm": bank})
     silent = model.Curve([-6.0, 0.0, 6.0], [0j, 0j, 0j], OMEGA)
-    return model.Blocks(linear_core(gm, c1, gate_bias, source_bias, current), silent, silent,
-                        network, gate_bias, current, source_bias)
+    return model.Blocks(linear_core(gm, c1, gate_bias, source_bias, current), varactor, silent,
+                        network, gate_bias, current, source_bias, 0.5)
 
 
 def test_harmonic_balance_holds_a_linear_colpitts_at_its_equations():
-    gm, c1, c2, le, lb = 10e-3, 300e-15, 400e-15, 40e-9, 20e-9
+    gm, c1, bank, le, lb = 10e-3, 300e-15, 300e-15, 40e-9, 20e-9
+    # 2 pF in series with a fixed 125 fF varactor adds 117.6 fF to the bank
+    varactor = branch(constant(125e-15))
+    c2 = bank + model.series(2e-12, 125e-15)
     carrier = model.colpitts_frequency(lb, c1, c2, le, 0.0)
     omega = 2 * math.pi * carrier
     # the coil loss that gm just cancels
@@ -268,7 +395,7 @@ def test_harmonic_balance_holds_a_linear_colpitts_at_its_equations():
     # the network is tabled at the harmonics themselves, so nothing is interpolated
     harmonics = np.arange(1, 4)
     frequency = np.sort(np.concatenate([harmonics * carrier, harmonics * 1.02 * carrier]))
-    blocks = linear_blocks(frequency, gm, c1, c2, le, lb, rb)
+    blocks = linear_blocks(frequency, gm, c1, bank, le, lb, rb, varactor)
     balance = model.HarmonicBalance(blocks, harmonics=3)
 
     amplitude = 0.5
@@ -376,9 +503,78 @@ def test_read_core_refuses_a_hole(monkeypatch):
         model_bench.read_core(core_text(monkeypatch, skip=(0.1, 0.0)))
 
 
-def test_read_bias_needs_its_noise_rows():
+def gate_rows():
+    count = model_bench.NOISE_SWEEP[2]
+    return "".join(f"gate {2e9 + 1e8 * index} 1e-8 40 -300\n" for index in range(count))
+
+
+def test_read_bias_reads_the_diffusion_level():
+    bias = model_bench.read_bias("bias 1.22 0.48 0.50 0.00248 0.553\n" + gate_rows())
+    assert bias["varactor_level"] == pytest.approx(0.553)
+    assert bias["source_bias"] == pytest.approx(0.49)
+    assert bias["side_current"] == pytest.approx(1.24e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "bias 1.22 0.48 0.48 0.00248 0.553\n",
+    "bias 1.22 0.48 0.48 0.00248\n" + gate_rows(),
+])
+def test_read_bias_needs_its_noise_rows_and_the_diffusion_level(text):
     with pytest.raises(MeasureError):
-        model_bench.read_bias("bias 1.22 0.48 0.48 0.00248\n")
+        model_bench.read_bias(text)
+
+
+def varactor_text(monkeypatch, ratio=None):
+    monkeypatch.setattr(model_bench, "VARACTOR_SWEEP", (0.0, 1.0, 0.25))
+    lines = []
+    for level in (0.0, 0.25, 0.5, 0.75, 1.0):
+        varactor = 100e-15 + 200e-15 * level
+        admittance = 1j * OMEGA * model.series(2e-12, varactor)
+        found = model.divider_ratio(2e-12, varactor) if ratio is None else ratio
+        lines.append(f"varactor {level} {admittance.real} {admittance.imag} {found} 0")
+    return "\n".join(lines)
+
+
+def test_read_varactor_splits_the_branch(monkeypatch):
+    found = model_bench.read_varactor(varactor_text(monkeypatch))
+    assert found.coupling_capacitance == pytest.approx(2e-12, rel=1e-6)
+    assert found.varactor.capacitance(0.75) == pytest.approx(250e-15, rel=1e-6)
+
+
+def test_read_varactor_refuses_a_garbled_run(monkeypatch):
+    text = varactor_text(monkeypatch)
+    with pytest.raises(MeasureError):
+        model_bench.read_varactor("\n".join(text.splitlines()[:-1]))
+    with pytest.raises(MeasureError):
+        model_bench.read_varactor(text.replace(" 0\n", "\n", 1))
+    with pytest.raises(model.ModelError):
+        model_bench.read_varactor(varactor_text(monkeypatch, ratio=1.2))
+
+
+def test_varactor_deck_recovers_ideal_parts(tmp_path, monkeypatch):
+    # a stand-in branch of ideal parts whose values the deck must give back
+    header = tmp_path / "header.spice"
+    header.write_text("* no kit\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join([
+        ".subckt sinvio_varactor SP SN VTUNE VVAR VSS",
+        "CCP SP VARP 2p",
+        "CCN SN VARN 2p",
+        "CVP VARP VSS Q = {250f * V(VARP, VSS) + 100f * V(VARP, VSS) ** 2}",
+        "CVN VARN VSS 250f",
+        "RBP VARP VVAR 20k",
+        "RBN VARN VVAR 20k",
+        ".ends",
+    ]) + "\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    text = model_bench.run_deck("varactor", str(tmp_path), model_bench.varactor_deck(str(tmp_path)))
+    found = model_bench.read_varactor(text)
+    assert found.coupling_capacitance == pytest.approx(2e-12, rel=1e-4)
+    # dQ/dV = 250 fF + 200 fF V at the diffusion level the deck set
+    assert found.varactor.capacitance(0.5) == pytest.approx(350e-15, rel=1e-3)
+    assert found.varactor.capacitance(1.5) == pytest.approx(550e-15, rel=1e-3)
+    assert found.varactor(0.5).real == pytest.approx(50e-6, rel=1e-3)
 
 
 def test_fundamental_amplitude_ignores_harmonics():

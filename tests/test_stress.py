@@ -108,7 +108,7 @@ def test_forward_biased_junction():
     wave = quiet_wave()
     time = wave["time"]
     wave["v(vdd)"] = np.full(time.size, 1.5)
-    wave["v(xdut.sn)"] = sine(time, 0.4, 0.85)
+    wave["v(xdut.xvar.varn)"] = sine(time, 0.4, 0.85)
     margin, junction, what, _, worst = stress.margins(wave)[0]
     assert (junction, what) == ("varactor N diffusion", "forward")
     assert worst == pytest.approx(0.45, abs=1e-3)

@@ -2,7 +2,7 @@
 
 * COILS
 * Lb and Le are lumped coils outside the drawn core, Q of 10 at band centre
-.param lb_henry=22.4n le_henry=25n coil_q=10 coil_fq=2.43g
+.param lb_henry=22.3n le_henry=25n coil_q=10 coil_fq=2.43g
 * capacitance from each coil end to ground, none by default. The coils sit outside the macro, so the
 * benches model it with ideal capacitors to node 0, which every bench ties VSS to.
 .param lb_cap=0 le_cap=0
@@ -57,12 +57,12 @@ AOUT [logic_ena logic_fc logic_clkg logic_ready] [ENA FC CLKG READY] ctrl_out
 
 * ANALOG BLOCKS
 .subckt sinvio_analog VDD VSS B2 B1 B0 VTUNE IREF ENA FC CLKG CMP IP IN QP QN
-XTAIL IREF ENA FC TAIL VBG VCMD VDD VSS sinvio_tail
+XTAIL IREF ENA FC TAIL VBG VCMD VVAR VDD VSS sinvio_tail
 XCORE GP GN SP SN VDD VSS sinvio_core
 XWELL SP SN VDD sinvio_core_wells
 XLB GP GN VBG sinvio_gate_coils
 XLE SP SN TAIL sinvio_source_coils
-XVAR SP SN VTUNE VSS sinvio_varactor
+XVAR SP SN VTUNE VVAR VSS sinvio_varactor
 XBANK SP SN B2 B1 B0 ENA VDD VSS sinvio_bank
 XBUF GP GN DP DN ENA VCMD VDD VSS sinvio_buffer
 XDIV DP DN IP IN QP QN ENA VDD VSS sinvio_divider
