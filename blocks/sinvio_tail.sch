@@ -162,7 +162,7 @@ C {lab_pin.sym} 1520 370 0 0 {name=lMTd lab=TM}
 C {lab_pin.sym} 1480 400 0 0 {name=lMTg lab=NT}
 C {lab_pin.sym} 1520 430 0 0 {name=lMTs lab=VSS}
 C {lab_pin.sym} 1520 400 0 0 {name=lMTb lab=VSS}
-T {Seven 32 um fingers, seven times MNT, give 1.3 mA for the ratio at ss_cold. The core current is changed by the finger count, here and in the layout script. L is kept off the 0.25 um model bin edge, where MT and MNT fell into different bins.} 1540 340 0 0 0.2 0.2 {}
+T {Seven 32 um fingers, seven times MNT, give 1.4 mA at tt for the ratio at ss_cold. The core current is changed by the finger count, here and in the layout script. L is kept off the 0.25 um model bin edge, where MT and MNT fell into different bins.} 1540 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MK W=224 L=0.15 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -70,15 +70,15 @@ that covers it, or says that none does. No limit of the specification was eased.
      - moderate
      - The first cut ran the core at 2.5 mA with Lb of 20 nH. The second cut ran it at 1.33 mA in a
        150 um pair (moderate inversion) so that the amplitude falls (R22), and with every block
-       extracted that gave 2.83 at ss_cold. It now runs at 1.5 mA, which gives 3.16 to 3.42 over the
-       corners.
+       extracted that gave 2.83 at ss_cold. With the AC-coupled varactor it runs at 1.4 mA, which
+       gives 3.19 to 3.47 over the corners.
      - rneg_ratio at every corner, power at tt
    * - R8
      - The band plan did not add up (eight 2.5% steps with 30% overlap span 21%, not 16.5%).
      - moderate
      - The bank and varactor are sized from the tune bench, which prints every band. The bank unit is
-       a 6 um x 6 um MIM pair a bit and the varactor is 120 um wide a side. On the settled tune bench
-       the smallest overlap is 8.6 MHz at ss_cold.
+       a 6 um x 6 um MIM pair a bit and the varactor is 80 um wide a side, coupled through a MIM. On
+       the settled tune bench the smallest overlap is 67.8 MHz at ss_cold.
      - freq_overlap, freq_low and freq_high (tune bench, every corner)
    * - S1
      - The ready bench started its ramp at 370 mVppd, so a threshold 40 mV low, or CMP stuck high,
@@ -106,7 +106,7 @@ that covers it, or says that none does. No limit of the specification was eased.
        modelled with a capacitance from each end to ground (lb_cap, le_cap in the top level), and
        `make coils` finds the largest value at which every locked row of the tune and rneg benches
        still holds at every corner. On this cut that is 3 fF at each Lb end and 20 fF at each Le end
-       (commit 74a74d7), which the band's 0.7% margin at ss_cold sets. A real 22 nH part carries far
+       (commit e863aea), which the band's 1.3% margin at ss_cold sets. A real 22 nH part carries far
        more, so the item stays open in signoff/pending with the band margin.
      - `make coils` (flow/coil_sweep.py, tested on synthetic run folders)
    * - R10
@@ -117,11 +117,10 @@ that covers it, or says that none does. No limit of the specification was eased.
        is drawn in A B B A isolated p-well islands with 10 um fingers, and its source wiring was cut
        from about 44 fF to 21 fF a side. Magic extracts only a linear share of the p-well junction, so
        the rest of the kit's diode sits beside the core in the top level (sinvio_core_wells). With
-       the settled tune bench, the larger swing of the 1.5 mA core narrowed the bands and freq_low
-       read 2.381 GHz at ff_hot, so the core's C1 MIMs grew from 5 to 5.5 um, which moves the whole
-       band down by about 35 MHz. The band keeps well under the 2% we aimed for beyond each end
-       (see the datasheet). Three attempts reached 2% at both ends with the ratio above 3, but each
-       took the core's gate to drain voltage at ff_hot over 1.98 V (doc/band_margin_attempts.md).
+       the settled tune bench the band keeps 1.3% beyond each end at the sign-off corners and 0.5%
+       at the crossings that bind, under the 2% we aimed for (see the datasheet). Three earlier
+       attempts reached 2% at both ends with the ratio above 3, but each took the core's gate to
+       drain voltage at ff_hot over 1.98 V (doc/band_margin_attempts.md).
      - freq_low, freq_high and freq_overlap on the extracted views at every corner
    * - R11
      - The power-down average covered 9.6 CLK periods, so one edge's charge was never returned and
@@ -200,19 +199,18 @@ that covers it, or says that none does. No limit of the specification was eased.
        it.
      - serious
      - A fit of the rneg bench's impedances shows why (doc/le_attempts.md): at code 0 and VTUNE 0.2 V
-       Le cancels only 120 to 140 fF of a 390 to 460 fF C2, worth 2 to 6%, while the coil's 38 Ohm of
-       series loss costs 2 to 4%. Three recorded attempts moved C2 from the bank into the fixed MIM;
-       the third met the row at every corner (1.005 at ff_hot) but left 3 MHz of the band at each end,
-       which the bank's stress repair and the 14% higher current then took away. We kept the band.
-       Le still raises the least ratio over the band (2.90 to 3.16 at ss_cold) and the ratio at every
-       code with VTUNE at 1.6 V, and the datasheet says so with the figures. The row stays open.
+       Le cancels only a small part of C2, while the coil's 38 Ohm of series loss costs 2 to 4%. More
+       fixed C2 or coils of Q 15 still miss at ff_hot, and more C2 takes the band's top below its
+       limit, so we kept the band. Le raises the least ratio over the band (2.93 to 3.19 at ss_cold)
+       and the ratio at every code with VTUNE at 1.6 V, and the datasheet says so with the figures.
+       The row stays open at tt and ff_hot (0.988, 0.967).
      - le_benefit (own row, rneg bench), rneg_ratio, doc/le_ratio.png
    * - R22
      - The gates swung from -0.46 to 3.02 V in steady state (4.0 and -1.1 V at start-up) on 1.8 V
        devices, and the bank's off switches see VDD plus the source swing.
      - serious
-     - The core current was cut from 2.5 mA to 1.33 mA in a wider pair, then raised to 1.5 mA for
-       the ratio, which leaves the core about 0.05 V of margin at ff_hot once running. The bank's
+     - The core current was cut from 2.5 mA to 1.33 mA in a wider pair, and runs at 1.4 mA with the
+       AC-coupled varactor, which leaves the core 0.28 V of margin at ff_hot once running. The bank's
        off plates now sit at the sources' DC level and its on plates at about 0.11 VDD
        (doc/failure_bank_plates_at_vdd.md). A follower holds the tail node near ground while FC is
        high, so the sources no longer fall below ground at enable
@@ -220,8 +218,8 @@ that covers it, or says that none does. No limit of the specification was eased.
        At ff_hot VDD is the 1.98 V rating itself, so in power-down every pair from VDD to ground sat
        at the rating and millivolt steps at enable took the row over. The peak detector's follower
        switch is now slower, and VBG and the tail node are held 20 to 60 mV above ground with EN low
-       (doc/failure_enable_edge_stress.md), which gives 0.030 V at ff_hot. The bench judges code 4
-       only. At code 0 with VTUNE 0.2 V the core's gate to drain reaches 2.51 V at ff_hot
+       (doc/failure_enable_edge_stress.md), which gives 0.041 V at ff_hot. The bench judges code 4
+       only. At code 0 with VTUNE 0.2 V the core's gate to drain reaches 2.35 V at ff_hot
        (doc/failure_top_code_stress.md), which needs an amplitude loop; a schematic study found
        that a tail current set by the code leaves no window (doc/amplitude_control_study.md). That
        case stays open in signoff/pending.
@@ -242,3 +240,9 @@ that covers it, or says that none does. No limit of the specification was eased.
      - moderate
      - Stated in the datasheet as conditions on EN.
      - no bench judges it, and the runs that found it are not kept
+   * - R25
+     - With 10 uA into IREF, tt at 1.98 V and -20 C left a 16.2 MHz band gap, because the varactor
+       followed the sources' level.
+     - serious
+     - The varactor is AC-coupled, its diffusions at VVAR.
+     - freq_overlap, every corner and crossing

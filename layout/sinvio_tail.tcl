@@ -1,4 +1,4 @@
-set units 7                  ;# MT and MK fingers, 1.3 mA at tt
+set units 7                  ;# MT and MK fingers, 1.4 mA at tt
 set nfinger 32               ;# MT, MK, MNT, MKR and dummy finger width
 set pfinger 32               ;# PMOS mirror finger width, 45 uA each
 set mp3_width 36             ;# MP3, 50 uA for the 5 um VCMD diode

@@ -92,8 +92,7 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8 MVP \
     w $finger l $length nf $fingers guard 0 topc 1 botc 1
 set device [instance list celldef MVP]
 
-# The kit's MIM generator stops at 30 um unless its limits are raised with it. The model and
-# the rule deck both take the 32 um plates.
+# The kit's MIM generator quietly clamps a plate to 30 um unless its limits are raised with it.
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CCP \
     w $mim_side l $mim_side wmax $mim_side lmax $mim_side
 set mim [instance list celldef CCP]

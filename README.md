@@ -1,14 +1,15 @@
 # Sinvio
 
 Sinvio is a 2.4 GHz VCO macro in SKY130 for the duty-cycled radio of a wearable ECG patch. It covers
-2.36 to 2.50 GHz at its three sign-off corners and reaches full amplitude within 0.5 us of EN, so the
-radio can sleep between packets. The core is a balanced Colpitts pair on nfet_01v8 with an added inductance Le in each
-source path, tuned by MOS varactors and a 3-bit MIM bank. A common-source buffer drives a CML
-divide-by-2 that gives quadrature, and a peak detector with a StrongARM comparator raises READY once the
-carrier at the divider input is large enough.
+2.36 to 2.50 GHz with no gap between bands at its three sign-off corners and at every crossing of
+the supply and temperature ranges, and reaches full amplitude within 0.5 us of EN, so the radio can
+sleep between packets. The core is a balanced Colpitts pair on nfet_01v8 with an added inductance Le
+in each source path, tuned by MOS varactors and a 3-bit MIM bank. A common-source buffer drives a
+CML divide-by-2 that gives quadrature, and a peak detector with a StrongARM comparator raises READY
+once the carrier at the divider input is large enough.
 
 ```
- IREF ─► sinvio_tail ── TAIL, VBG ──► sinvio_core + Lb, Le ◄── sinvio_varactor (VTUNE)
+ IREF ─► sinvio_tail ── TAIL, VBG ──► sinvio_core + Lb, Le ◄── sinvio_varactor (VTUNE, VVAR)
  EN, CLK ─► sinvio_ctrl                     │ GP, GN          ◄── sinvio_bank (B2..B0)
    ENA, FC, CLKG, READY                     ▼
                                sinvio_buffer ── DP, DN ──► sinvio_divider ──► IP IN QP QN
@@ -20,17 +21,19 @@ carrier at the divider input is large enough.
 This is the second cut. The core, the varactor pair and the tail are drawn by Magic scripts in
 `layout/`, pass DRC (Magic and KLayout) and LVS, and every bench simulates their extractions. The
 tank was redesigned for a lower swing on its 1.8 V devices and then for the ratio and the band: a
-150 um pair at 1.5 mA, C1 MIMs of 5.5 um, Lb 22.4 nH, Le 25 nH, a 120 um varactor pair and a coarse
-bank whose plates are biased inside the switches' rating.
+150 um pair at 1.4 mA, C1 MIMs of 5.5 um, Lb 22.3 nH, Le 25 nH, a coarse bank whose plates are biased
+inside the switches' rating, and a varactor pair (80 um, 1 um) coupled to the sources through MIMs,
+with its diffusions on their own bias VVAR so that the bands do not follow the swing.
 
-The last clean-clone `.ci/run` (commit 9ac2aef, 1593 s) ended `SIGNOFF OPEN` for `sinvio`, whose one
-failing row (the Le benefit at the top codes at tt and ff_hot) stands in `signoff/pending`, and
-`SIGNOFF PASS` for `sinvio_core`, `sinvio_varactor` and `sinvio_tail`, whose line it prints last.
-The second cut is not closed. `signoff/pending`, which `.ci/run` prints, also holds what no row
-judges yet: the core is overstressed at the top codes, where nothing limits the swing, two crossings
-leave gaps between bands at 1.98 V, the band keeps only 0.7% beyond each limit, and each Lb end
-tolerates only 3 fF. The figures and the runs behind them are in the datasheet (`doc/datasheet.md`),
-and each review finding's state is in `doc/design_review.rst`.
+The clean-clone `.ci/run` of commit e863aea (1365 s, empty HOME) ended `SIGNOFF OPEN` for `sinvio`,
+whose one failing row (the Le benefit at the top codes at tt and ff_hot) stands in
+`signoff/pending`, and `SIGNOFF PASS` for `sinvio_core`, `sinvio_varactor` and `sinvio_tail`, whose
+line it prints last. The second cut is not closed. `signoff/pending`, which `.ci/run` prints, also
+holds what no row judges yet: the core is overstressed at the top codes at ff_hot, where nothing
+limits the swing, the band keeps 0.5 to 1.3% beyond each limit against the 2% aimed at, and each Lb
+end tolerates only 3 fF. The figures and the runs behind them are in the datasheet
+(`doc/datasheet.md`), the crossings in `doc/crossings.md`, and each review finding's state is in
+`doc/design_review.rst`.
 
 ## Use
 

@@ -1,5 +1,8 @@
 # Amplitude control study
 
+The study was run on the design of commit 74a74d7, before the varactor was AC-coupled and the tail
+went to seven fingers.
+
 Nothing in the core regulates the tank's amplitude, so the tail current that gives a ratio of 3 at code 7
 and ss_cold drives the gates far below ground at the top codes, where the tank impedance is highest. We
 compared a tail current set by the coarse code with an amplitude loop onto the tail's bias, to find one that

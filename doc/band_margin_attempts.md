@@ -1,5 +1,8 @@
 # Band margin at both ends
 
+These attempts were made on the DC-coupled varactor of commit c44773a. The datasheet gives the
+margin of the present design, which is set by the spread between corners.
+
 The band is judged on the tune bench, which reads the running frequency of every coarse code at both
 VTUNE ends. The two figures that bind are the top of code 0 at VTUNE 0.2 V at ss_cold and the bottom
 of code 7 at VTUNE 1.6 V at ff_hot. We aimed for 2% beyond each limit at every corner, which is
@@ -9,8 +12,8 @@ had to grow by about 2.5% at every corner while ratio_min, cm_stability, code_st
 power and the device stress still held.
 
 We reached the 2% at both ends with three designs, but each of them took the core's gate-to-drain
-voltage at ff_hot over the 1.98 V rating in the top bench. None was kept, and the committed design
-is unchanged.
+voltage at ff_hot over the 1.98 V rating in the top bench. None was kept, and the design of that time
+stayed as it was.
 
 ## Analysis
 

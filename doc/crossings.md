@@ -1,8 +1,10 @@
 # Crossings
 
 The specification's ranges allow corners beyond the three that CI signs off. We run each block's
-shortest bench once at four of them with `make crossings`, outside CI, in the configuration
-`flow/crossings.toml`, which includes the sign-off configuration and adds the corners below.
+shortest bench once at five of them with `make crossings`, outside CI, and the tune bench at seven
+more, so that the band is judged at every crossing of the supply and temperature ranges for tt, ss
+and ff. The configuration `flow/crossings.toml` includes the sign-off configuration and adds the
+corners below.
 
 | Corner | Process | VDD (V) | Temp (C) | R, C |
 |---|---|---|---|---|
@@ -10,6 +12,14 @@ shortest bench once at four of them with `make crossings`, outside CI, in the co
 | ff_hot_low | ff | 1.62 | 85 | low |
 | ss_cold_passives_low | ss | 1.62 | -20 | low |
 | ff_hot_passives_high | ff | 1.98 | 85 | high |
+| tt_cold_high | tt | 1.98 | -20 | typical |
+| tt_cold_low (tune only) | tt | 1.62 | -20 | typical |
+| tt_hot_high (tune only) | tt | 1.98 | 85 | typical |
+| tt_hot_low (tune only) | tt | 1.62 | 85 | typical |
+| ss_hot_low (tune only) | ss | 1.62 | 85 | high |
+| ss_hot_high (tune only) | ss | 1.98 | 85 | high |
+| ff_cold_low (tune only) | ff | 1.62 | -20 | low |
+| ff_cold_high (tune only) | ff | 1.98 | -20 | low |
 
 ## Benches
 
@@ -34,42 +44,33 @@ low, no output may rise. CI runs the same bench at the three signed-off corners 
 
 `make crossings` writes `build/signoff/crossings.md`, the table below, with `flow/crossings_table.py`.
 The table names the commit and date of its run, takes the worst figure of each row at each corner and
-marks a miss. `CROSSING_BENCHES` and `CROSSINGS` select part of the set.
+marks a miss. `CROSSING_BENCHES`, `CROSSINGS` and `TUNE_CROSSINGS` select part of the set.
 
 ## Results
 
-The rneg bench ran on the netlists of commit 775b4b4 with the 5.5 um C1 MIMs that the next commit
-adds, the divider and ctrl benches on commit 8877b3d, whose divider and logic are the final ones,
-the tune bench on commit 5032103 (`make crossings CROSSING_BENCHES=tune`, folders
-`build/xtune/crossings_tune`), and the ready and pdown benches on commit 74a74d7 with the final peak
-detector and tail (folders `build/xrp/crossings_ready` and `build/xrp/crossings_pdown`). Since the
-tune run the tail has changed only in what it does with EN low and the peak detector only in the
-length of its follower switch, and the ready bench at the crossings read the same trips on 74a74d7
-as on 8877b3d. Every run simulates the extracted core, tail and varactor and the other blocks from
-their schematics.
+Every bench ran with `make crossings CROSSING_JOBS=6` on commit e863aea, whose local changes then
+touched only documents and comments (folders `build/signoff/crossings_*`). Every run simulates the
+extracted core, tail and varactor and the other blocks from their schematics, with 10 uA into IREF.
 
-| Row | Unit | Limit | ss_cold_high | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high |
-|---|---|---|---|---|---|---|
-| freq_low | GHz | 2.36 or less | 2.260 | 2.314 | 2.311 | 2.262 |
-| freq_high | GHz | 2.5 or more | 2.523 | 2.611 | 2.596 | 2.544 |
-| freq_overlap | MHz | 0 or more | -19.96 (missed) | 65.16 | 40.13 | -7.725 (missed) |
-| swing | mVpp | 400 or more | 1944 | 1494 | 1399 | 2021 |
-| rneg_ratio | x | 3 or more | 3.416 | 3.157 | 3.447 | 3.157 |
-| cm_stability | x | 0.5 or less | 0.2997 | 0.2951 | 0.3795 | 0.2178 |
-| code_step | MHz | 0 or more | 14.48 | 12.27 | 11.89 | 15.3 |
-| le_benefit | x | 1 or more | 1.003 | 0.9824 (missed) | 1.005 | 0.9833 (missed) |
-| pdown_current | uA | 5 or less | 1.530 | 1.508 | 1.383 | 1.706 |
-| ready_threshold_nominal | mVpp | 320 or more | 464.2 | 426.8 | 430.1 | 460.6 |
-| iq_phase_nominal | deg | 85 to 95 | 90.09 | 89.82 | 89.78 | 90 |
-| ctrl_sequence | count | 0 or less | 0 | 0 | 0 | 0 |
+| Row | Unit | Limit | ss_cold_high | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high | tt_cold_high | tt_cold_low | tt_hot_high | tt_hot_low | ss_hot_low | ss_hot_high | ff_cold_low | ff_cold_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| freq_low | GHz | 2.36 or less | 2.229 | 2.32 | 2.33 | 2.222 | 2.285 | 2.274 | 2.274 | 2.265 | 2.209 | 2.218 | 2.337 | 2.346 |
+| freq_high | GHz | 2.5 or more | 2.533 | 2.621 | 2.622 | 2.537 | 2.588 | 2.587 | 2.57 | 2.567 | 2.514 | 2.519 | 2.65 | 2.65 |
+| freq_overlap | MHz | 0 or more | 66.36 | 76.06 | 76.45 | 65.93 | 69.67 | 72.18 | 69.64 | 71.1 | 66.17 | 65.92 | 73.71 | 70.03 |
+| swing | mVpp | 400 or more | 1983 | 1548 | 1489 | 2046 | 1845 | 1635 | 1923 | 1710 | 1789 | 2058 | 1521 | 1702 |
+| rneg_ratio | x | 3 or more | 3.426 | 3.222 | 3.637 | 3.036 | 3.625 | not run | not run | not run | not run | not run | not run | not run |
+| cm_stability | x | 0.5 or less | 0.2647 | 0.2455 | 0.3432 | 0.1706 | 0.2971 | not run | not run | not run | not run | not run | not run | not run |
+| code_step | MHz | 0 or more | 16.44 | 15.18 | 15.8 | 15.49 | 17.27 | not run | not run | not run | not run | not run | not run | not run |
+| le_benefit | x | 1 or more | 0.997 (missed) | 0.9732 (missed) | 0.99 (missed) | 0.9843 (missed) | 0.9753 (missed) | not run | not run | not run | not run | not run | not run | not run |
+| pdown_current | uA | 5 or less | 1.533 | 1.51 | 1.385 | 1.708 | 1.74 | not run | not run | not run | not run | not run | not run | not run |
+| ready_threshold_nominal | mVpp | 320 or more | 464.5 | 422.8 | 423.5 | 461 | 468.5 | not run | not run | not run | not run | not run | not run | not run |
+| iq_phase_nominal | deg | 85 to 95 | 89.95 | 89.82 | 89.79 | 89.99 | 90.08 | not run | not run | not run | not run | not run | not run | not run |
+| ctrl_sequence | count | 0 or less | 0 | 0 | 0 | 0 | 0 | not run | not run | not run | not run | not run | not run | not run |
 
-freq_overlap, a locked row, is missed at the two crossings with VDD at 1.98 V and the MIMs high. At
-ss_cold_high the bands are only 17 to 44 MHz wide and leave gaps of up to 20 MHz. The higher supply
-lets the tank swing further (5.4 Vppd at the gates against 4.7 at ss_cold, code 1), and the core,
-running in class C, lifts the sources' mean level with it, from 1.04 V to 1.23 V. The varactor's
-gate then stands at most 0.37 V above its diffusion at VTUNE 1.6 V, below the slow, cold threshold,
-so each band loses its low end (code 1 reaches down to 2.440 GHz against 2.408 GHz at ss_cold).
-These levels come from a scratch copy of the tune bench that saves the gate and source nodes, run at
-ss_cold and ss_cold_high on the same commit. This is open in `signoff/pending`. le_benefit, our own
-row, misses at the two fast and hot crossings as it does at ff_hot. The power-down current is set by
-the bank's weak divider and the pull-up that holds VBG and the tail node above ground.
+Every locked row holds at every crossing. The band is tightest at ss_hot_low, whose highest
+frequency is 2.5135 GHz, and at ff_cold_high, whose lowest is 2.3457 GHz, 0.5% and 0.6% inside the
+limits, and the bands overlap by 65.9 MHz or more everywhere. The varactor's diffusions sit at VVAR
+whatever the swing, so the bands no longer narrow at 1.98 V (doc/failure_bands_at_high_supply.md).
+le_benefit, our own row, misses at each crossing where the bench ran, as it does at tt and ff_hot.
+The power-down current is set by the bank's weak divider and the pull-up that holds VBG and the tail
+node above ground.

@@ -6,7 +6,7 @@ the lowest frequency at ff_hot was 2.381 GHz against 2.36, while the top at ss_c
 read too low before (doc/failure_tune_bench_settling.md).
 
 We grew the core's C1 MIMs from 5 to 5.5 um, which moves both ends of the band down by about 35 MHz
-because C1 counts almost fully in the gate tank. The band now reads 2.343 GHz at ff_hot and
+because C1 counts almost fully in the gate tank. The band then read 2.343 GHz at ff_hot and
 2.518 GHz at ss_cold, 0.7% inside each limit. We did not try C2: through the C1, C2 divider it counts
 least at the low codes, where the band had to move.
 

@@ -9,5 +9,8 @@ their loss at the low codes, gave 2.87 and took 1.2% off the top of the band.
 We kept the 150 um pair and raised the current instead: eight tail fingers in place of seven give
 1.5 mA, and the ratio at ss_cold rose to 3.12.
 
+The AC-coupled varactor later took enough capacitance off the sources at the low codes to go back to
+seven fingers (1.4 mA at tt) with a ratio of 3.19 at ss_cold (doc/failure_bands_at_high_supply.md).
+
 The figures are rneg runs at ss_cold on scratch copies of commits 8d4b3b4 (pair and switches) and
 8877b3d (current).

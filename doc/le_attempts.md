@@ -1,5 +1,9 @@
 # Source inductance Le at the top codes
 
+The analysis and the first three attempts were made on the DC-coupled varactor of commits cf97a3e
+to c44773a, and the last section on the AC-coupled varactor of commit e863aea. The datasheet gives
+the figures of the present design.
+
 Each source of the core returns to TAIL through Le (25 nH, Q of 10 at 2.43 GHz, so 38.2 Ohm in
 series). Near resonance Le cancels part of C2, the capacitance on SP and SN made of the varactor, the
 bank, the fixed MIM CF, the p-well junction and the wiring. The core then sees a smaller effective
@@ -100,9 +104,9 @@ in the whole circuit only, but the figure shows how little the margin is.
 
 ![Ratio against frequency with and without Le](le_ratio.png)
 
-The ratio against the small-signal resonance for the committed design (C1 MIMs of 5.5 um, bank as
-committed, 1.5 mA), each point a coarse code at one VTUNE end, from the rneg bench of the
-clean-clone CI run of c44773a. Read against frequency, as in Figure 5 of the InP paper, the curve
+The ratio against the small-signal resonance for the design of commit e863aea (AC-coupled
+varactor, 1.4 mA), each point a coarse code at one VTUNE end, from the rneg bench of its
+clean-clone CI run. Read against frequency, as in Figure 5 of the InP paper, the curve
 without Le lies above the one with Le at every corner. The row compares each code with the same
 capacitors, where Le moves the resonance up by 1.5 to 7% and raises the ratio at the low codes. A
 tank without Le that reached the same frequency through less C2 would give more.
@@ -124,7 +128,23 @@ Keeping the row then needs one of these:
 
 We did not keep attempt 3. The bank's stress repair widened the switches and took 15 MHz off the top
 of the band at ss_cold, the current rose by 14%, and the band was then moved down to hold freq_low at
-ff_hot, so the committed design keeps the bank and CF as they were and reads le_gain_top 1.013, 0.996
-and 0.974 at ss_cold, tt and ff_hot (ratio_min 3.16, 3.28 and 3.42). The row stays open, and the
-datasheet gives these figures rather than saying that Le raises the negative resistance at the top of
+ff_hot, so the design of that time kept the bank and CF as they were and read le_gain_top 1.013, 0.996
+and 0.974 at ss_cold, tt and ff_hot (ratio_min 3.16, 3.28 and 3.42). The row stayed open, and the
+datasheet gave these figures rather than saying that Le raises the negative resistance at the top of
 the band without a condition.
+
+## Attempts on the AC-coupled varactor
+
+On the design of commit e863aea, where le_gain_top is 1.006, 0.988 and 0.967 at ss_cold, tt and
+ff_hot in its CI run, two changes were run in scratch copies of the rneg bench (and of the tune bench
+at ss_hot_low, where the top of the band binds), with nothing else changed. Their folders were not
+kept.
+
+| Change | le_gain_top ss_cold | tt | ff_hot | ratio_min ss_cold | freq_high at ss_hot_low (GHz) |
+|---|---|---|---|---|---|
+| none (CI run, make crossings) | 1.006 | 0.988 | 0.967 | 3.19 | 2.514 |
+| CF 6.5 um instead of 5.5 um | 1.025 | 1.009 | 0.988 | 3.10 | 2.473 |
+| every coil at Q 15 (coil_q) | not run | 1.002 | 0.980 | not run | not run |
+
+Neither meets the row at ff_hot. The larger CF also takes the top of the band 1.1% below its limit
+at ss_hot_low and lowers the ratio. The row stays open on this design.
