@@ -102,25 +102,25 @@ that covers it, or says that none does. No limit of the specification was eased.
        gate.
      - serious
      - Le is cut to 25 nH; larger values gain little at the top codes and cost ratio and band
-       (doc/le_attempts.md). The coils are
-       modelled with a capacitance from each end to ground (lb_cap, le_cap in the top level), and
-       `make coils` finds the largest value at which every locked row of the tune and rneg benches
-       still holds at every corner. On this cut that is 3 fF at each Lb end and 20 fF at each Le end
-       (commit e863aea), which the band's 1.3% margin at ss_cold sets. A real 22 nH part carries far
-       more, so the item stays open in signoff/pending with the band margin.
+       (doc/le_attempts.md). The coils are modelled with a capacitance from each end to ground
+       (lb_cap, le_cap in the top level), and `make coils` finds the largest value at which every
+       locked row of the tune and rneg benches still holds at tt, ss_cold and ff_hot. On this cut that
+       is 3 fF at each Lb end and 20 fF at each Le end (commit e863aea), which the band's 1.3% margin
+       at ss_cold sets. A real 22 nH part carries far more, so the item stays open in signoff/pending
+       with the band margin.
      - `make coils` (flow/coil_sweep.py, tested on synthetic run folders)
    * - R10
      - The schematics carried no p-well to deep n-well junction and 10 fF of source wiring, so
        extraction would take the top of the band away.
      - serious
-     - The core, varactor and tail are drawn, and every bench simulates their extractions. The core
-       is drawn in A B B A isolated p-well islands with 10 um fingers, and its source wiring was cut
-       from about 44 fF to 21 fF a side. Magic extracts only a linear share of the p-well junction, so
-       the rest of the kit's diode sits beside the core in the top level (sinvio_core_wells). With
-       the settled tune bench the band keeps 1.3% beyond each end at the sign-off corners and 0.5%
+     - The core, varactor and tail are drawn, and every bench simulates their extractions. The core is
+       drawn in A B B A isolated p-well islands with 10 um fingers, and its source wiring was cut from
+       about 44 fF to 21 fF a side. Magic extracts only a linear share of the p-well junction, so the
+       rest of the kit's diode sits beside the core in the top level (sinvio_core_wells). With the
+       settled tune bench the band keeps 1.3% beyond each end at the sign-off corners and 0.5 and 0.6%
        at the crossings that bind, under the 2% we aimed for (see the datasheet). Three earlier
-       attempts reached 2% at both ends with the ratio above 3, but each took the core's gate to
-       drain voltage at ff_hot over 1.98 V (doc/band_margin_attempts.md).
+       attempts reached 2% at both ends with the ratio above 3, but each took the core's gate to drain
+       voltage at ff_hot over 1.98 V (doc/band_margin_attempts.md).
      - freq_low, freq_high and freq_overlap on the extracted views at every corner
    * - R11
      - The power-down average covered 9.6 CLK periods, so one edge's charge was never returned and

@@ -150,10 +150,11 @@ terminal-pair voltage of each device while the tank runs (from 20 ns on) at mid-
 | Bank switches 0 and 1 (off) | 1.184 | 1.306 | 1.351 | 0.629 |
 | Varactor | 0.854 | 0.864 | 0.754 | 1.226 |
 
-No junction is forward biased while the tank runs. The least margin over the whole run is 0.309 V
-at ss_cold, 0.205 V at tt and 0.041 V at ff_hot, on the buffer pair 3 ns after EN. At ff_hot VDD is
-the rating itself, so with EN low VBG and the tail node are held 20 to 60 mV above ground, which keeps
-every pair of the core and buffer that runs from VDD to ground below the rating through enable.
+No junction is forward biased while the tank runs. The least margin over the whole run is 0.309 V at
+ss_cold, on the buffer tail's junction 3.6 ns after EN, and 0.205 V at tt and 0.041 V at ff_hot, on
+the buffer pair's drain to source within 2 ns of EN. At ff_hot VDD is the rating itself, so with EN
+low VBG and the tail node are held 20 to 60 mV above ground, which keeps every pair of the core and
+buffer that runs from VDD to ground below the rating through enable.
 
 These margins hold for a start out of a settled power-down. A return after EN has been low for only
 100 ns fails the rating on the on bank switch at mid-band: 2.037 V gate to drain at tt and 2.125 V at
