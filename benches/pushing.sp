@@ -32,10 +32,12 @@ XLOAD ip in qp qn 0 bench_cml_load
 set wr_singlescale
 set wr_vecnames
 save v(gp) v(gn)
+* At ss_cold the carrier is still falling at 170 ns, and further at the lower supply; run on to
+* 400 ns so that the post reads a settled 300 to 400 ns window and checks it against 200 to 250 ns.
 foreach step -0.05 0.05
   alterparam supply_step=$step
   reset
-  tran 5p 170n 130n
+  tran 5p 400n 195n
   let vgate = v(gp) - v(gn)
   wrdata pushing_{$step}.txt vgate
 end

@@ -140,21 +140,50 @@ def test_rneg_without_a_resonance_fails():
         rneg_post.worst_mode(freq, core_re, core_im, coil_re, coil_im)
 
 
-def write_pushing(folder, low_supply, high_supply, skip=None):
-    time = np.arange(128e-9, 170e-9, 4e-12)
-    for step, freq in (("-0.05", low_supply), ("0.05", high_supply)):
+PUSHING_TIME = np.arange(195e-9, 400e-9, 5e-12)
+
+
+def write_pushing(folder, low_supply, high_supply, skip=None, drift=(0.0, 0.0), tau=28e-9):
+    """Both runs' gate voltage. Each carrier falls by drift[i] * exp(-(t - 150 ns) / tau) Hz onto
+    its settled frequency, as the ss_cold carrier does after start-up."""
+    time = PUSHING_TIME
+    for step, freq, fall in (("-0.05", low_supply, drift[0]), ("0.05", high_supply, drift[1])):
         if step != skip:
+            cycles = freq * time - fall * tau * np.exp(-(time - 150e-9) / tau)
             write_wave(folder / f"pushing_{step}.txt", ["time", "vgate"],
-                       [time, 0.8 * np.sin(2 * math.pi * freq * time + 0.4)])
+                       [time, 0.8 * np.sin(2 * math.pi * cycles + 0.4)])
 
 
 @pytest.mark.parametrize("low, high", [(2.400e9, 2.403e9), (2.403e9, 2.400e9)])
 def test_pushing_in_both_directions(tmp_path, low, high):
     # 3 MHz over the 100 mV between the two supplies is 30 MHz/V
     write_pushing(tmp_path, low, high)
-    low_found, high_found, pushing = pushing_post.measure(tmp_path)
+    low_found, high_found, pushing, early, share = pushing_post.measure(tmp_path)
     assert (low_found, high_found) == pytest.approx((low, high), rel=1e-5)
     assert pushing == pytest.approx(30.0, abs=0.5)
+    assert share < 0.01
+
+
+def test_pushing_settling_as_at_ss_cold_is_within_the_share(tmp_path):
+    # the carrier falls 1.6 MHz more at the lower supply than 0.95 MHz at the upper, with 28 ns
+    write_pushing(tmp_path, 2.35289e9, 2.35521e9, drift=(1.6e6, 0.95e6))
+    low_found, high_found, pushing, early, share = pushing_post.measure(tmp_path)
+    assert pushing == pytest.approx(23.2, abs=0.3)
+    assert early < pushing
+    assert 0.01 < share < 0.05
+
+
+def test_pushing_still_settling_exceeds_the_share(tmp_path):
+    # the same fall with 60 ns: the early window reads about a tenth low
+    write_pushing(tmp_path, 2.35289e9, 2.35521e9, drift=(1.6e6, 0.95e6), tau=60e-9)
+    share = pushing_post.measure(tmp_path)[4]
+    assert share > 0.05
+
+
+def test_pushing_without_a_difference_fails(tmp_path):
+    write_pushing(tmp_path, 2.400e9, 2.400e9)
+    with pytest.raises(waves.MeasureError):
+        pushing_post.measure(tmp_path)
 
 
 def test_pushing_fails_on_a_missing_run(tmp_path):
@@ -164,7 +193,7 @@ def test_pushing_fails_on_a_missing_run(tmp_path):
 
 
 def test_pushing_fails_on_a_missing_column(tmp_path):
-    time = np.arange(128e-9, 170e-9, 4e-12)
+    time = PUSHING_TIME
     for step in ("-0.05", "0.05"):
         write_wave(tmp_path / f"pushing_{step}.txt", ["time", "vout"], [time, np.sin(2 * math.pi * 2.4e9 * time)])
     with pytest.raises(waves.MeasureError):
@@ -172,7 +201,8 @@ def test_pushing_fails_on_a_missing_column(tmp_path):
 
 
 def test_pushing_fails_with_too_few_cycles_in_the_window(tmp_path):
-    time = np.arange(128e-9, 136e-9, 4e-12)
+    # a run that stopped at 302 ns holds the early window but under six crossings of the settled one
+    time = np.arange(195e-9, 302e-9, 5e-12)
     for step in ("-0.05", "0.05"):
         write_wave(tmp_path / f"pushing_{step}.txt", ["time", "vgate"], [time, np.sin(2 * math.pi * 2.4e9 * time)])
     with pytest.raises(waves.MeasureError):
