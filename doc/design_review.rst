@@ -246,3 +246,9 @@ that covers it, or says that none does. No limit of the specification was eased.
      - serious
      - The varactor is AC-coupled, its diffusions at VVAR.
      - freq_overlap, every corner and crossing
+   * - R26
+     - The pushing bench read 135 to 170 ns, while the ss_cold carrier still fell: 16.8 MHz/V against
+       23.2 settled.
+     - moderate
+     - It reads 300 to 400 ns; own row pushing_settled holds 200 to 250 ns within 5%.
+     - pushing_settled (pushing bench)

@@ -82,7 +82,9 @@ The figures below come from `.ci/run` on a clean clone of commit e863aea, with a
 from its run folders. Corners are tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The
 core, varactor and tail are their extractions and the other blocks are schematics. The top bench
 runs the control logic's kit-cell netlist in Icarus through d_cosim, so its supply power leaves out
-the logic's own current, and the ctrl bench judges those kit cells as transistors.
+the logic's own current, and the ctrl bench judges those kit cells as transistors. The two pushing
+rows come instead from `signoff sim` of the pushing bench at the three corners on commit fc1ea26 (the
+same circuit), which reads the carrier at 300 to 400 ns, after it has settled.
 
 | Figure | ss_cold | tt | ff_hot | Limit |
 |---|---|---|---|---|
@@ -104,12 +106,17 @@ the logic's own current, and the ctrl bench judges those kit cells as transistor
 | Control logic sequencing errors, kit cells, CLK 32 and 48 MHz | 0 | 0 | 0 | 0 |
 | Phase noise at 1 MHz, Leeson estimate from .noise (dBc/Hz) | -115.2 | -115.6 | -115.5 | -105 or less (stretch) |
 | Power-down current, VDD and IREF (uA) | | | 2.08 | 5 or less at ff_hot |
-| Supply pushing at mid-band (MHz/V) | 16.8 | 17.3 | 14.6 | 20 or less (stretch) |
+| Supply pushing at mid-band, read at 300 to 400 ns (MHz/V) | 23.2 | 17.5 | 14.5 | 20 or less (stretch) |
+| Pushing read at 200 to 250 ns against that figure, change over the figure | 0.021 | 0.0004 | 0.0005 | 0.05 or less (own row) |
 | Negative resistance over tank loss, whole circuit (x) | 3.19 | 3.31 | 3.47 | 3 or more |
 | Strict ratio, passive losses counted as tank loss (x) | 2.82 | 2.94 | 3.10 | printed only |
 | Common-mode ratio (x) | 0.24 | 0.26 | 0.27 | 0.5 or less |
 | Le's least gain at codes 0 to 2 (x) | 1.006 | 0.988 | 0.967 | 1 or more (own row) |
 | Model frequency against the transistors (%) | 0.69 | 0.52 | 0.50 | 2 or less |
+
+Supply pushing is 23.2 MHz/V at ss_cold, over the 20 MHz/V of the stretch row, which is missed
+there; it is met at tt (17.5) and ff_hot (14.5). Supply ripple at ss_cold should be budgeted with
+23.2 MHz/V.
 
 The phase-noise estimate is the Leeson estimate of the core's own noise. It leaves out the noise of
 the varactor's bias resistors and of the VTUNE source, which modulate the varactor.

@@ -40,7 +40,7 @@ extracted core and tail, folders not kept) settled the choices:
   on VDD was not tried, because VVAR would then follow the supply.
 - A poly resistor fed by a mirror finger followed the mirror's channel-length modulation and
   raised the pushing bench to 29.8 MHz/V at tt (13.9 MHz/V with VVAR held by a source). The diode
-  gives 17.3 MHz/V.
+  gives 17.5 MHz/V at tt (the pushing bench on fc1ea26, read at 300 to 400 ns).
 - The drawn varactor brings 28 fF a side of fixed capacitance on the diffusion nodes (the MIM's
   bottom plate and the straps), which took about 1.5% off the top of the band at ss_cold against
   the schematic. CF of 5.5 um instead of 6.5 um and the 1 um varactor channel won it back.
