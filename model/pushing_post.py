@@ -6,7 +6,7 @@ import sys
 from waves import MeasureError, emit, frequency, read_wrdata
 
 STEP = 0.05
-# the carrier has settled in this window at every corner; at ss_cold it is still falling at 170 ns
+# the carrier has settled in this window at tt, ss_cold and ff_hot; at ss_cold it still falls at 170 ns
 WINDOW = (300e-9, 400e-9)
 # an earlier window: the pushing read there must agree with the settled one
 CHECK = (200e-9, 250e-9)
