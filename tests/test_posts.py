@@ -145,7 +145,7 @@ PUSHING_TIME = np.arange(195e-9, 400e-9, 5e-12)
 
 def write_pushing(folder, low_supply, high_supply, skip=None, drift=(0.0, 0.0), tau=28e-9):
     """Both runs' gate voltage. Each carrier falls by drift[i] * exp(-(t - 150 ns) / tau) Hz onto
-    its settled frequency, as the ss_cold carrier does after start-up."""
+    its settled frequency, an exponential stand-in for the fall seen at ss_cold."""
     time = PUSHING_TIME
     for step, freq, fall in (("-0.05", low_supply, drift[0]), ("0.05", high_supply, drift[1])):
         if step != skip:
@@ -174,7 +174,7 @@ def test_pushing_settling_as_at_ss_cold_is_within_the_share(tmp_path):
 
 
 def test_pushing_still_settling_exceeds_the_share(tmp_path):
-    # the same fall with 60 ns: the early window reads about a tenth low
+    # the same fall with 60 ns: the early window reads about 7% low
     write_pushing(tmp_path, 2.35289e9, 2.35521e9, drift=(1.6e6, 0.95e6), tau=60e-9)
     share = pushing_post.measure(tmp_path)[4]
     assert share > 0.05
