@@ -25,12 +25,12 @@ tank was redesigned for a lower swing on its 1.8 V devices and then for the rati
 inside the switches' rating, and a varactor pair (80 um, 1 um) coupled to the sources through MIMs,
 with its diffusions on their own bias VVAR so that the bands do not follow the swing.
 
-The clean-clone `.ci/run` of commit e863aea (1365 s, empty HOME) ended `SIGNOFF OPEN` for `sinvio`,
+The clean-clone `.ci/run` of commit f4ce59b (3339 s, empty HOME) ended `SIGNOFF OPEN` for `sinvio`,
 whose one failing row (the Le benefit at the top codes at tt and ff_hot) stands in
 `signoff/pending`, and `SIGNOFF PASS` for `sinvio_core`, `sinvio_varactor` and `sinvio_tail`, whose
 line it prints last. The second cut is not closed. `signoff/pending`, which `.ci/run` prints, also
-holds what no row gates: the core is overstressed at the top codes at ff_hot, where nothing
-limits the swing, the band keeps 0.5 to 1.3% beyond each limit against the 2% aimed at, each Lb end
+holds what no row gates: the core is overstressed at the top codes at ff_hot, where nothing limits
+the swing, the band keeps 0.5 to 1.3% beyond each limit against the 2% aimed at, each Lb end
 tolerates only 3 fF, supply pushing at ss_cold is 23.2 MHz/V against the 20 of the stretch row, and
 CI takes longer than the 30 minutes it aims at. The figures and the runs behind them are in the
 datasheet (`doc/datasheet.md`), the crossings in `doc/crossings.md`, and each review finding's state

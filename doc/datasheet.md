@@ -83,8 +83,9 @@ from its run folders. Corners are tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff
 core, varactor and tail are their extractions and the other blocks are schematics. The top bench
 runs the control logic's kit-cell netlist in Icarus through d_cosim, so its supply power leaves out
 the logic's own current, and the ctrl bench judges those kit cells as transistors. The two pushing
-rows come instead from `signoff sim` of the pushing bench at the three corners on commit fc1ea26 (the
-same circuit), which reads the carrier at 300 to 400 ns, after it has settled.
+rows come instead from `signoff sim` of the pushing bench at the three corners on commit fc1ea26
+(the same circuit), which reads the carrier at 300 to 400 ns, after it has settled; the clean-clone
+CI run of f4ce59b printed the same pushing figures.
 
 | Figure | ss_cold | tt | ff_hot | Limit |
 |---|---|---|---|---|
