@@ -115,9 +115,8 @@ CI run of f4ce59b printed the same pushing figures.
 | Le's least gain at codes 0 to 2 (x) | 1.006 | 0.988 | 0.967 | 1 or more (own row) |
 | Model frequency against the transistors (%) | 0.69 | 0.52 | 0.50 | 2 or less |
 
-Supply pushing is 23.2 MHz/V at ss_cold, over the 20 MHz/V of the stretch row, which is missed
-there; it is met at tt (17.5) and ff_hot (14.5). Supply ripple at ss_cold should be budgeted with
-23.2 MHz/V.
+The stretch row's 20 MHz/V of supply pushing is missed at ss_cold, where the figure is 23.2 MHz/V;
+supply ripple there should be budgeted with that figure.
 
 The phase-noise estimate is the Leeson estimate of the core's own noise. It leaves out the noise of
 the varactor's bias resistors and of the VTUNE source, which modulate the varactor.
